@@ -1,0 +1,75 @@
+"""Figures that the sizing scripts and the bench post scripts compute from simulated numbers."""
+
+import math
+
+
+class MeasureError(ValueError):
+    pass
+
+
+def _numbers(values, least=2, name="values"):
+    try:
+        numbers = [float(value) for value in values]
+    except (TypeError, ValueError) as error:
+        raise MeasureError(f"{name}: {error}") from None
+    if len(numbers) < least:
+        raise MeasureError(f"{name}: need {least} or more, got {len(numbers)}")
+    if not all(math.isfinite(value) for value in numbers):
+        raise MeasureError(f"{name}: not a finite number")
+    return numbers
+
+
+def _pairs(x, y):
+    x, y = _numbers(x, name="x"), _numbers(y, name="y")
+    if len(x) != len(y):
+        raise MeasureError(f"x and y differ in length ({len(x)}, {len(y)})")
+    if max(x) == min(x):
+        raise MeasureError("x spans nothing")
+    return x, y
+
+
+def line_fit(x, y):
+    """Least-squares slope and intercept."""
+    x, y = _pairs(x, y)
+    count = len(x)
+    mean_x, mean_y = sum(x) / count, sum(y) / count
+    slope = (sum((a - mean_x) * (b - mean_y) for a, b in zip(x, y))
+             / sum((a - mean_x) ** 2 for a in x))
+    return slope, mean_y - slope * mean_x
+
+
+def inl_percent(x, y):
+    """Worst distance from the best-fit line, referred to x, as a percentage of the x span."""
+    x, y = _pairs(x, y)
+    slope, intercept = line_fit(x, y)
+    if slope == 0:
+        raise MeasureError("the response is flat")
+    worst = max(abs(b - (slope * a + intercept)) for a, b in zip(x, y))
+    return 100 * worst / abs(slope) / (max(x) - min(x))
+
+
+def two_point_error(x, y):
+    """Worst error referred to x after a gain and offset taken from the lowest and highest x."""
+    x, y = _pairs(x, y)
+    low, high = x.index(min(x)), x.index(max(x))
+    gain = (y[high] - y[low]) / (x[high] - x[low])
+    if gain == 0:
+        raise MeasureError("the response is flat")
+    return max(abs(x[low] + (b - y[low]) / gain - a) for a, b in zip(x, y))
+
+
+def integrate(x, y):
+    """Running trapezoid integral of y over x, starting at zero."""
+    x, y = _pairs(x, y)
+    total, out = 0.0, [0.0]
+    for index in range(1, len(x)):
+        total += 0.5 * (y[index] + y[index - 1]) * (x[index] - x[index - 1])
+        out.append(total)
+    return out
+
+
+def sigma(values):
+    """Sample standard deviation."""
+    values = _numbers(values)
+    mean = sum(values) / len(values)
+    return math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1))
