@@ -1,0 +1,74 @@
+weirpipe droop: three levels read after a short hold, then written again and read after 4 us
+.include $ROOT/spice/weirpipe.spice
+.include $ROOT/spice/cell_row.spice
+.include $ROOT/spice/shifter_row.spice
+.include $ROOT/benches/fixture.spice
+
+Vdda vdda 0 {vdd}
+Vddl vddl 0 {vddl}
+Vref vref_source 0 1.6
+Vtest vtest_source 0 2.1
+
+* cells 0, 1 and 2 hold 1.6, 2.1 and 2.6 V
+Vin vin_source 0 pwl(
++ 0n 2.1  50n 2.1  51n 1.6  75n 1.6  76n 2.1  100n 2.1  101n 2.6  125n 2.6  126n 2.1  475n 2.1
++ 476n 1.6  500n 1.6  501n 2.1  525n 2.1  526n 2.6  550n 2.6  551n 2.1)
+
+Vw0 d_wsel0 0 pwl(
++ 0n 0  50n 0  50.2n {vddl}  69.8n {vddl}  70n 0  475n 0  475.2n {vddl}  494.8n {vddl}
++ 495n 0)
+Vw1 d_wsel1 0 pwl(
++ 0n 0  75n 0  75.2n {vddl}  94.8n {vddl}  95n 0  500n 0  500.2n {vddl}  519.8n {vddl}
++ 520n 0)
+Vw2 d_wsel2 0 pwl(
++ 0n 0  100n 0  100.2n {vddl}  119.8n {vddl}  120n 0  525n 0  525.2n {vddl}  544.8n {vddl}
++ 545n 0)
+Vr0 d_rsel0 0 pwl(
++ 0n 0  170n 0  170.2n {vddl}  249.8n {vddl}  250n 0  4595n 0  4595.2n {vddl}
++ 4674.8n {vddl}  4675n 0)
+Vr1 d_rsel1 0 pwl(
++ 0n 0  270n 0  270.2n {vddl}  349.8n {vddl}  350n 0  4695n 0  4695.2n {vddl}
++ 4774.8n {vddl}  4775n 0)
+Vr2 d_rsel2 0 pwl(
++ 0n 0  370n 0  370.2n {vddl}  449.8n {vddl}  450n 0  4795n 0  4795.2n {vddl}
++ 4874.8n {vddl}  4875n 0)
+Vpre d_pre 0 pwl(
++ 0n {vddl}  160n {vddl}  160.2n 0  250n 0  250.2n {vddl}  260n {vddl}  260.2n 0  350n 0
++ 350.2n {vddl}  360n {vddl}  360.2n 0  450n 0  450.2n {vddl}  4585n {vddl}  4585.2n 0
++ 4675n 0  4675.2n {vddl}  4685n {vddl}  4685.2n 0  4775n 0  4775.2n {vddl}  4785n {vddl}
++ 4785.2n 0  4875n 0  4875.2n {vddl})
+Vrst d_rst 0 pwl(
++ 0n {vddl}  165n {vddl}  165.2n 0  250n 0  250.2n {vddl}  265n {vddl}  265.2n 0  350n 0
++ 350.2n {vddl}  365n {vddl}  365.2n 0  450n 0  450.2n {vddl}  4590n {vddl}  4590.2n 0
++ 4675n 0  4675.2n {vddl}  4690n {vddl}  4690.2n 0  4775n 0  4775.2n {vddl}  4790n {vddl}
++ 4790.2n 0  4875n 0  4875.2n {vddl})
+Vtsel d_tsel 0 0
+
+Xbench vdda vddl 0 vin_source vtest_source vref_source out
++ d_wsel0 d_wsel1 d_wsel2 0 0 0 0 0 0 0 0 0 0 0 0 0
++ d_rsel0 d_rsel1 d_rsel2 0 0 0 0 0 0 0 0 0 0 0 0 0
++ d_pre d_rst d_tsel fixture
+
+* every cell starts where a read leaves it
+.ic v(xbench.xdut.xrow.xc0.sn)=1.6 v(xbench.xdut.xrow.xc1.sn)=1.6 v(xbench.xdut.xrow.xc2.sn)=1.6 v(xbench.xdut.xrow.xc3.sn)=1.6 v(xbench.xdut.xrow.xc4.sn)=1.6 v(xbench.xdut.xrow.xc5.sn)=1.6 v(xbench.xdut.xrow.xc6.sn)=1.6 v(xbench.xdut.xrow.xc7.sn)=1.6
+.ic v(xbench.xdut.xrow.xc8.sn)=1.6 v(xbench.xdut.xrow.xc9.sn)=1.6 v(xbench.xdut.xrow.xc10.sn)=1.6 v(xbench.xdut.xrow.xc11.sn)=1.6 v(xbench.xdut.xrow.xc12.sn)=1.6 v(xbench.xdut.xrow.xc13.sn)=1.6 v(xbench.xdut.xrow.xc14.sn)=1.6 v(xbench.xdut.xrow.xc15.sn)=1.6
+
+* KLU and reltol 1e-3 halve the run time. Against reltol 1e-4 they moved the
+* pipeline reads at tt by 0.11 mV at most.
+.option method=gear reltol=1e-3 klu
+.control
+set num_threads=1
+save v(out)
+tran 1n 4875n 0 10n
+meas tran short0 find v(out) at=249n
+meas tran long0 find v(out) at=4674n
+meas tran short1 find v(out) at=349n
+meas tran long1 find v(out) at=4774n
+meas tran short2 find v(out) at=449n
+meas tran long2 find v(out) at=4874n
+echo "level, read after a short hold and after 4 us"
+echo "sample 1.6 $&short0 $&long0"
+echo "sample 2.1 $&short1 $&long1"
+echo "sample 2.6 $&short2 $&long2"
+.endc
+.end

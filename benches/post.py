@@ -1,0 +1,94 @@
+#!/usr/bin/env python3
+"""Figures of the channel benches from the samples that each deck echoes into run.log."""
+
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from measure import MeasureError, inl_percent, line_fit, sigma, two_point_error  # noqa: E402
+
+
+def samples(text, tag, fields):
+    """Rows of numbers from lines 'tag v1 v2 ...'; a short or unreadable line is an error."""
+    rows = []
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0] != tag:
+            continue
+        if len(words) != fields + 1:
+            raise MeasureError(f"garbled line: {line!r}")
+        try:
+            rows.append([float(word) for word in words[1:]])
+        except ValueError:
+            raise MeasureError(f"garbled line: {line!r}") from None
+    if not rows:
+        raise MeasureError(f"no '{tag}' lines")
+    return rows
+
+
+def expect(rows, count, what):
+    if len(rows) != count:
+        raise MeasureError(f"{what}: {len(rows)} rows, expected {count}")
+
+
+def pipeline(text):
+    rows = samples(text, "sample", 3)
+    expect(rows, 16, "pipeline")
+    levels, reads = [row[1] for row in rows], [row[2] for row in rows]
+    return {"worst_error_mv": 1000 * two_point_error(levels, reads),
+            "inl_pct": inl_percent(levels, reads)}
+
+
+def pedestal(text):
+    """Spread of one level in every cell, referred to the written level by the channel's mean gain."""
+    rows = samples(text, "sample", 4)
+    expect(rows, 16, "pedestal")
+    level = rows[0][1]
+    if any(row[1] != level for row in rows):
+        raise MeasureError("pedestal: cells hold different levels")
+    gains = [(row[2] - row[3]) / (level - 1.6) for row in rows]
+    gain = sum(gains) / len(gains)
+    if gain <= 0:
+        raise MeasureError("pedestal: the read does not move")
+    return {"sigma_mv": 1000 * sigma([row[3] for row in rows]) / gain, "gain": gain}
+
+
+def paired_shift(rows, what):
+    """Worst difference of two reads of each level, referred to the written level."""
+    levels = [row[0] for row in rows]
+    slope, _ = line_fit(levels, [row[1] for row in rows])
+    if slope == 0:
+        raise MeasureError(f"{what}: the read does not move")
+    return 1000 * max(abs(row[2] - row[1]) for row in rows) / abs(slope)
+
+
+def droop(text):
+    rows = samples(text, "sample", 3)
+    expect(rows, 3, "droop")
+    return {"droop_mv": paired_shift(rows, "droop")}
+
+
+def kickback(text):
+    rows = samples(text, "sample", 3)
+    expect(rows, 3, "kickback")
+    return {"shift_mv": paired_shift(rows, "kickback")}
+
+
+BENCHES = {"pipeline": pipeline, "pedestal": pedestal, "droop": droop, "kickback": kickback}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        sys.exit(f"usage: post.py {'|'.join(BENCHES)}")
+    log = Path(os.environ.get("SIGNOFF_DIR", "."), "run.log")
+    try:
+        figures = BENCHES[argv[1]](log.read_text())
+    except (OSError, MeasureError) as error:
+        sys.exit(f"post {argv[1]}: {error}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main(sys.argv)

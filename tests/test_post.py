@@ -1,0 +1,130 @@
+import unittest
+from pathlib import Path
+
+from benches import post
+from measure import MeasureError
+
+ORDER = [7, 15, 2, 11, 0, 9, 13, 4, 14, 6, 1, 10, 3, 12, 5, 8]
+
+
+def pipeline_log(error_at=None, error=0.0, bow=0.0):
+    lines = ["level and read of each cell"]
+    for cell, index in enumerate(ORDER):
+        level = round(1.6 + index / 15, 4)
+        shift = error if index == error_at else 0.0
+        shift += bow * (level - 1.6) * (2.6 - level)
+        lines.append(f"sample {cell} {level:.4f} {1.6 - 0.8 * (level - 1.6 + shift):.6f}")
+    return "\n".join(lines) + "\n"
+
+
+class Pipeline(unittest.TestCase):
+    def test_clean(self):
+        figures = post.pipeline(pipeline_log())
+        self.assertLess(figures["worst_error_mv"], 0.01)
+        self.assertLess(figures["inl_pct"], 0.001)
+
+    def test_one_cell_off_by_4_mv(self):
+        figures = post.pipeline(pipeline_log(error_at=9, error=0.004))
+        self.assertAlmostEqual(figures["worst_error_mv"], 4.0, delta=0.01)
+
+    def test_negative_error(self):
+        figures = post.pipeline(pipeline_log(error_at=3, error=-0.004))
+        self.assertAlmostEqual(figures["worst_error_mv"], 4.0, delta=0.01)
+
+    def test_bow(self):
+        # a 10 mV bow at mid-range against a best line: 2/3 of it at the middle, 1/3 at the ends
+        figures = post.pipeline(pipeline_log(bow=0.04))
+        self.assertAlmostEqual(figures["worst_error_mv"], 10.0, delta=0.1)
+        self.assertGreater(figures["inl_pct"], 0.5)
+        self.assertLess(figures["inl_pct"], 0.7)
+
+    def test_missing_cell(self):
+        text = "\n".join(pipeline_log().splitlines()[:-1])
+        with self.assertRaises(MeasureError):
+            post.pipeline(text)
+
+    def test_garbled(self):
+        for text in ("", pipeline_log().replace("sample 5 ", "sample 5 x "),
+                     pipeline_log().replace("sample 5", "sample")):
+            with self.assertRaises(MeasureError):
+                post.pipeline(text)
+
+
+def pedestal_log(offsets):
+    lines = []
+    for cell, offset in enumerate(offsets):
+        read = 1.6 - 0.8 * (1.0 + offset)
+        lines.append(f"sample {cell} 2.6 1.6 {read:.6f}")
+    return "\n".join(lines) + "\n"
+
+
+class Pedestal(unittest.TestCase):
+    def test_known_sigma(self):
+        offsets = [0.002 if cell % 2 else -0.002 for cell in range(16)]
+        figures = post.pedestal(pedestal_log(offsets))
+        # sample sigma of +-2 mV over 16 cells
+        self.assertAlmostEqual(figures["sigma_mv"], 2.0 * (16 / 15) ** 0.5, delta=0.01)
+        self.assertAlmostEqual(figures["gain"], 0.8, delta=0.001)
+
+    def test_flat_is_zero(self):
+        self.assertAlmostEqual(post.pedestal(pedestal_log([0.0] * 16))["sigma_mv"], 0.0, places=6)
+
+    def test_mixed_levels(self):
+        text = pedestal_log([0.0] * 16).replace("sample 3 2.6", "sample 3 2.5")
+        with self.assertRaises(MeasureError):
+            post.pedestal(text)
+
+    def test_missing(self):
+        with self.assertRaises(MeasureError):
+            post.pedestal("\n".join(pedestal_log([0.0] * 16).splitlines()[:15]))
+
+
+def paired_log(shifts):
+    lines = []
+    for level, shift in zip((1.6, 2.1, 2.6), shifts):
+        first = 1.6 - 0.8 * (level - 1.6)
+        lines.append(f"sample {level} {first:.6f} {first - 0.8 * shift:.7f}")
+    return "\n".join(lines) + "\n"
+
+
+class Paired(unittest.TestCase):
+    def test_droop_known(self):
+        self.assertAlmostEqual(post.droop(paired_log([0, 0.0005, 0.001]))["droop_mv"], 1.0, delta=0.001)
+
+    def test_worst_either_order(self):
+        self.assertAlmostEqual(post.kickback(paired_log([0.0003, -0.0007, 0]))["shift_mv"], 0.7, delta=0.001)
+        self.assertAlmostEqual(post.kickback(paired_log([-0.0007, 0.0003, 0]))["shift_mv"], 0.7, delta=0.001)
+
+    def test_short(self):
+        with self.assertRaises(MeasureError):
+            post.droop("\n".join(paired_log([0, 0, 0]).splitlines()[:2]))
+
+
+class RecordedRun(unittest.TestCase):
+    def test_pipeline_at_tt(self):
+        text = (Path(__file__).parent / "cases" / "pipeline_tt.log").read_text()
+        figures = post.pipeline(text)
+        self.assertAlmostEqual(figures["worst_error_mv"], 0.861, delta=0.001)
+        self.assertAlmostEqual(figures["inl_pct"], 0.0531, delta=0.0001)
+
+
+class Command(unittest.TestCase):
+    def test_missing_log_fails(self):
+        import os
+        import tempfile
+        with tempfile.TemporaryDirectory() as folder:
+            os.environ["SIGNOFF_DIR"] = folder
+            try:
+                with self.assertRaises(SystemExit) as stop:
+                    post.main(["post.py", "pipeline"])
+                self.assertNotEqual(stop.exception.code, 0)
+            finally:
+                del os.environ["SIGNOFF_DIR"]
+
+    def test_unknown_bench(self):
+        with self.assertRaises(SystemExit):
+            post.main(["post.py", "nothing"])
+
+
+if __name__ == "__main__":
+    unittest.main()
