@@ -1,0 +1,69 @@
+Design failures
+===============
+
+Each entry is a failure met while designing, with its cause and the fix. Figures
+come from ngspice runs on the schematic unless the entry says otherwise.
+
+Compensating junction leaked the cell away
+------------------------------------------
+
+The first storage cell used the kit's dantenna diode (11.5 x 11.5 um) as the
+compensating junction. A DC run of one cell at ff_hot and 85 C needed 0.91 nA to
+hold the storage node at 2.6 V, and 0.28 nA at tt and 27 C. Over the 4 us hold
+that is 7 mV of droop on 0.53 pF, against a 3 mV limit. The leakage did not
+change when the diode was made 1 x 1 um or 23 x 5.75 um, so it comes from the
+diode model's breakdown current, which is not scaled by area. We replaced the
+diode by the source and drain diffusions of an off sg13_hv_nmos (2 x 10 x 7 um
+on the storage node), whose junction model leaks 1.2 pA at the same point and
+has the same falling C(V). The C-V table was rerun to size it.
+
+Level shifters unpowered in the whole channel
+---------------------------------------------
+
+The first pipeline run at tt read 2.62 V from every cell. Every switch line sat
+high with its pointer low, and the shifters' input inverters showed 0 V on their
+supply. ngspice had taken the node vddl, late in the 900-character instance line
+of the shifter row, for the corner parameter of the same name, so the row got a
+floating supply node of its own. A small deck reproduces it once the node sits
+past about 390 characters. The supplies now lead the shifter row's port list,
+and a unit test fails any netlist line where a node named like a corner
+parameter sits past column 300.
+
+Write driver settled slowly
+---------------------------
+
+The first driver left 2.3 mV on the cell 18 ns after a 1 V fall and slewed at
+0.175 V/ns. The output step and the tail swing kicked vbn down by 43 mV through
+the sinks' overlap capacitance, and vbn took 40 ns to recover. Both sinks are now
+cascoded from gate lines made inside the driver, the output cascode line is two
+stacked diodes so the sink stays saturated through the kick, and both lines carry
+decoupling. The slew then stopped at 0.217 V/ns, limited by the first stage, so
+the stages were raised to 110 and 330 uA with the 6:1 mirror ratio kept. A
+1.6 kOhm nulling resistor (from 1.1 kOhm) lifted the phase margin at ff_hot from
+61 to 67 degrees.
+
+Read amplifier short of gain and margin
+---------------------------------------
+
+The plain folded cascode gave 60 dB at aout = 0.8 V, because the thick-oxide
+sinks and cascodes get only about 0.3 V each. A gain-boost pair now holds the
+output folding node at the other one, for 83 to 85 dB. A first boost built as a
+common-gate stage was non-inverting and railed the loop. With a 0.5 pF output
+load the reset phase margin was 56 to 62 degrees at a 150 to 180 MHz crossover,
+and 1.0 pF gives 69 to 72 degrees. A 1 GOhm bench DC path let 39 pA of row
+junction leakage at 85 C move aout by 39 mV in the loop-gain runs, so the path is
+100 MOhm. A full-scale read moved the next baseline by 0.6 to 0.9 mV because the
+200 uA follower lagged the reset edge. At 300 uA, with a 10 um reset switch, the
+residue on Cf is 0.011 mV or less.
+
+Switch-edge gap spread over corners
+-----------------------------------
+
+The first level shifter delayed the pMOS gate with MOS gates alone, and the gap
+ran from 1.29 ns at sf_cold to 2.27 ns at fs_hot, which pushed the pMOS edge to
+2.9 ns. The delay is now a poly resistor into MOS gate capacitance, read by a
+gate that trips near vdda - |Vtp|. The trip point comes later at 3.6 V, where the
+rest of the path is fastest, and the gap stays within 1.11 to 1.29 ns. Weakening
+the cross-coupled pull-ups for a fast turn-off made turn-on take up to 2.45 ns.
+Pull-ups that are switched off by their own side's output, with weak keepers,
+fixed it.
