@@ -59,9 +59,9 @@ Xbench vdda vddl 0 vin_source vtest_source vref_source out
 .ic v(xbench.xdut.xrow.xc0.sn)=1.6 v(xbench.xdut.xrow.xc1.sn)=1.6 v(xbench.xdut.xrow.xc2.sn)=1.6 v(xbench.xdut.xrow.xc3.sn)=1.6 v(xbench.xdut.xrow.xc4.sn)=1.6 v(xbench.xdut.xrow.xc5.sn)=1.6 v(xbench.xdut.xrow.xc6.sn)=1.6 v(xbench.xdut.xrow.xc7.sn)=1.6
 .ic v(xbench.xdut.xrow.xc8.sn)=1.6 v(xbench.xdut.xrow.xc9.sn)=1.6 v(xbench.xdut.xrow.xc10.sn)=1.6 v(xbench.xdut.xrow.xc11.sn)=1.6 v(xbench.xdut.xrow.xc12.sn)=1.6 v(xbench.xdut.xrow.xc13.sn)=1.6 v(xbench.xdut.xrow.xc14.sn)=1.6 v(xbench.xdut.xrow.xc15.sn)=1.6
 
-* KLU and reltol 1e-3 halve the run time. Against reltol 1e-4 they moved the
-* pipeline reads at tt by 0.11 mV at most.
-.option method=gear reltol=1e-3 klu
+* KLU, reltol 1e-3 and trtol 10 run 2.4 times faster than reltol 1e-4. They moved
+* the pipeline reads at tt by 20 uV at most.
+.option method=gear reltol=1e-3 trtol=10 klu
 .control
 set num_threads=1
 save vdda vddl i(Vdda) i(Vddl)

@@ -104,8 +104,8 @@ class RecordedRun(unittest.TestCase):
     def test_pipeline_at_tt(self):
         text = (Path(__file__).parent / "cases" / "pipeline_tt.log").read_text()
         figures = post.pipeline(text)
-        self.assertAlmostEqual(figures["worst_error_mv"], 0.861, delta=0.001)
-        self.assertAlmostEqual(figures["inl_pct"], 0.0531, delta=0.0001)
+        self.assertAlmostEqual(figures["worst_error_mv"], 0.934, delta=0.001)
+        self.assertAlmostEqual(figures["inl_pct"], 0.0618, delta=0.0001)
 
 
 class Command(unittest.TestCase):

@@ -120,7 +120,7 @@ These ran outside CI, once, on the schematic.
 | Write settle, cell at 2.6 V, vin falling to 1.6 V through 1 kOhm with a 1 ns edge | error on the cell 0.13 mV at 18 ns and 0.10 mV at 20 ns at ss_cold, 0.11 and 0.10 mV at sf_cold; falling slew 0.250 and 0.247 V/ns |
 | Read transient, cell at 2.6 V, transfer stretched to 400 ns | aout within 0.043 mV of its final value 79 ns after the read switch closes at every corner; Cf cleared to 0.011 mV or less by the end of reset |
 | Switch-edge gap with 4 to 6 mismatch seeds at ss_cold, sf_cold and ff_hot | gap moved by about 15 ps; lowest 1.107 ns (sf_cold) |
-| Pipeline at tt, reltol 1e-3 with KLU against reltol 1e-4 | reads within 0.11 mV; worst error 0.861 against 0.856 mV; 9.8 against 20.4 CPU minutes |
+| Pipeline at tt, simulator settings | reltol 1e-4 with KLU: worst error 0.940 mV, INL 0.0623%, 18.2 CPU minutes. The benches' reltol 1e-3, trtol 10 and KLU: 0.934 mV, 0.0618%, every read within 20 uV, 7.7 CPU minutes. Trapezoidal integration was 25% faster again but moved reads by up to 0.62 mV, so it is not used |
 
 ## Project layout
 
