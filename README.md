@@ -19,7 +19,41 @@ so droop, pedestal spread and digital kickback are the figures that matter.
 
 ## Results
 
-RESULTS_TABLE
+All figures below come from one `make test` run on a clean clone of commit
+8e5bf66 (`signoff run signoff/weirpipe.toml`, 8 cores), and every one is on the
+schematic. The drawn row, the model and the logic are not built yet, so the
+verdict is SIGNOFF OPEN.
+
+| Row | Limit | Worst over corners | Where |
+|---|---|---|---|
+| Pattern test, worst error after two-point calibration | 10 mV at tt | 0.93 mV | tt |
+| Pattern test at every corner | 10 mV | 1.23 mV | sf_cold |
+| INL from a best-fit line | 0.3% at tt | 0.062% | tt |
+| INL at every corner | 0.5% | 0.082% | sf_cold |
+| Hold droop after 4 us | 3 mV at ff_hot | 0.011 mV | ff_hot |
+| Pedestal sigma, 8 fixed-seed mismatch samples | 3 mV | 0.53 mV | tt, sample 4 |
+| Read shift from a 100 mV square on vddl | 1 mV | 0.036 mV | fs_hot |
+| Read amplifier error at the end of the 80 ns transfer | 1 mV | 0.051 mV | fs_hot |
+| Read amplifier phase margin, reset, gap and transfer | 60 deg or more | 69.3 deg | ff_hot, reset |
+| Write driver phase margin, with and without a cell | 55 deg or more | 66.6 deg | ff_hot, with a cell |
+| Power while writing at 40 MHz and reading at 10 MHz | 10 mW at tt | 4.38 mW | tt |
+| nMOS switch gate ahead of the pMOS gate on opening | 1 ns or more | 1.11 ns | sf_cold |
+| Read noise, stretch goal (.noise estimate) | 350 uV rms at tt | 392 uV rms, missed | tt |
+| Model read gain against transistors | 1% | not built yet | |
+| Sequencer bench, reset test, routed slack and violations | 0 failures, no negative slack | not built yet | |
+
+The last two rows stand in `signoff/pending`. The read noise is a stretch goal
+and gates nothing. Its estimate integrates the .noise of the write, reset and
+transfer phases from 1 kHz to 10 GHz (230, 199 and 248 uV referred to the
+written level at tt), and the write share runs above the 180 uV budgeted for
+the driver and the sampled kT/C.
+
+The timed run took 27 min 6 s of wall time and 141 CPU minutes on 8 cores:
+1193 s for the benches and 430 s for the planted fault, which reruns the
+pipeline bench at tt with two read pointers crossed and is caught. One
+whole-channel transient, the 1.68 us pipeline deck at tt run alone in ngspice
+on one thread, takes 7.7 CPU minutes. Most of it goes to the 35 level shifters,
+because a trial run with ideal stand-ins for them took 28% of the time.
 
 ## Getting started
 
