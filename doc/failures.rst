@@ -32,38 +32,40 @@ parameter sits past column 300.
 Write driver settled slowly
 ---------------------------
 
-The first driver left 2.3 mV on the cell 18 ns after a 1 V fall and slewed at
+In the write-settle transient at ss_cold (a cell at 2.6 V, vin falling to 1.6
+V), the first driver left 2.3 mV on the cell 18 ns after the fall and slewed at
 0.175 V/ns. The output step and the tail swing kicked vbn down by 43 mV through
-the sinks' overlap capacitance, and vbn took 40 ns to recover. Both sinks are now
-cascoded from gate lines made inside the driver, the output cascode line is two
-stacked diodes so the sink stays saturated through the kick, and both lines carry
-decoupling. The slew then stopped at 0.217 V/ns, limited by the first stage, so
-the stages were raised to 110 and 330 uA with the 6:1 mirror ratio kept. A
-1.6 kOhm nulling resistor (from 1.1 kOhm) lifted the phase margin at ff_hot from
-61 to 67 degrees.
+the sinks' overlap capacitance, and vbn took 40 ns to recover. Both sinks are
+now cascoded from gate lines made inside the driver, the output cascode line is
+two stacked diodes so the sink stays saturated through the kick, and both lines
+carry decoupling. The slew then stopped at 0.217 V/ns, limited by the first
+stage, so the stages were raised to 110 and 330 uA with the 6:1 mirror ratio
+kept. A 1.6 kOhm nulling resistor (from 1.1 kOhm) lifted the write_loop phase
+margin at ff_hot from 61 to 67 degrees.
 
 Read amplifier short of gain and margin
 ---------------------------------------
 
-The plain folded cascode gave 60 dB at aout = 0.8 V, because the thick-oxide
-sinks and cascodes get only about 0.3 V each. A gain-boost pair now holds the
-output folding node at the other one, for 83 to 85 dB. A first boost built as a
-common-gate stage was non-inverting and railed the loop. With a 0.5 pF output
-load the reset phase margin was 56 to 62 degrees at a 150 to 180 MHz crossover,
-and 1.0 pF gives 69 to 72 degrees. A 1 GOhm bench DC path let 39 pA of row
-junction leakage at 85 C move aout by 39 mV in the loop-gain runs, so the path is
-100 MOhm. A full-scale read moved the next baseline by 0.6 to 0.9 mV because the
-200 uA follower lagged the reset edge. At 300 uA, with a 10 um reset switch, the
-residue on Cf is 0.011 mV or less.
+In an AC run of the amplifier alone, the plain folded cascode gave 60 dB at aout
+= 0.8 V, because the thick-oxide sinks and cascodes get only about 0.3 V each. A
+gain-boost pair now holds the output folding node at the other one, for 83 to 85
+dB. A first boost built as a common-gate stage was non-inverting and railed the
+loop. In read_loop, with a 0.5 pF output load the reset phase margin was 56 to
+62 degrees at a 150 to 180 MHz crossover, and 1.0 pF gives 69 to 72 degrees. A 1
+GOhm bench DC path let 39 pA of row junction leakage at 85 C move aout by 39 mV
+in the loop-gain runs, so the path is 100 MOhm. In the read transient (a cell at
+2.6 V, the transfer stretched to 400 ns), a full-scale read moved the next
+baseline by 0.6 to 0.9 mV because the 200 uA follower lagged the reset edge. At
+300 uA, with a 10 um reset switch, the residue on Cf is 0.011 mV or less.
 
 Switch-edge gap spread over corners
 -----------------------------------
 
-The first level shifter delayed the pMOS gate with MOS gates alone, and the gap
-ran from 1.29 ns at sf_cold to 2.27 ns at fs_hot, which pushed the pMOS edge to
-2.9 ns. The delay is now a poly resistor into MOS gate capacitance, read by a
-gate that trips near vdda - |Vtp|. The trip point comes later at 3.6 V, where the
-rest of the path is fastest, and the gap stays within 1.11 to 1.29 ns. Weakening
-the cross-coupled pull-ups for a fast turn-off made turn-on take up to 2.45 ns.
-Pull-ups that are switched off by their own side's output, with weak keepers,
-fixed it.
+The first level shifter delayed the pMOS gate with MOS gates alone, and in the
+edges bench the gap ran from 1.29 ns at sf_cold to 2.27 ns at fs_hot, which
+pushed the pMOS edge to 2.9 ns. The delay is now a poly resistor into MOS gate
+capacitance, read by a gate that trips near vdda - |Vtp|. The trip point comes
+later at 3.6 V, where the rest of the path is fastest, and the gap stays within
+1.11 to 1.29 ns. Weakening the cross-coupled pull-ups for a fast turn-off made
+turn-on take up to 2.45 ns. Pull-ups that are switched off by their own side's
+output, with weak keepers, fixed it.
