@@ -71,6 +71,25 @@ Xload13 other_wbus other_rbus wsw13 wswb13 rsw13 rswb13 vdda vss storage_cell m=
 Xload14 other_wbus other_rbus wsw14 wswb14 rsw14 rswb14 vdda vss storage_cell m=7
 Xload15 other_wbus other_rbus wsw15 wswb15 rsw15 rswb15 vdda vss storage_cell m=7
 
+* storage-node wire estimate of the seven load channels, 7 x 3 fF. storage_cell
+* carries no wire element because LVS refuses one, so the load reaches sn by name.
+Cwire_load_sn0 xload0.sn vss 21f
+Cwire_load_sn1 xload1.sn vss 21f
+Cwire_load_sn2 xload2.sn vss 21f
+Cwire_load_sn3 xload3.sn vss 21f
+Cwire_load_sn4 xload4.sn vss 21f
+Cwire_load_sn5 xload5.sn vss 21f
+Cwire_load_sn6 xload6.sn vss 21f
+Cwire_load_sn7 xload7.sn vss 21f
+Cwire_load_sn8 xload8.sn vss 21f
+Cwire_load_sn9 xload9.sn vss 21f
+Cwire_load_sn10 xload10.sn vss 21f
+Cwire_load_sn11 xload11.sn vss 21f
+Cwire_load_sn12 xload12.sn vss 21f
+Cwire_load_sn13 xload13.sn vss 21f
+Cwire_load_sn14 xload14.sn vss 21f
+Cwire_load_sn15 xload15.sn vss 21f
+
 Xdut vdda vddl vss vin vtest vref ibias out
 + wsel0 wsel1 wsel2 wsel3 wsel4 wsel5 wsel6 wsel7 wsel8 wsel9 wsel10 wsel11 wsel12 wsel13 wsel14 wsel15
 + rsel0 rsel1 rsel2 rsel3 rsel4 rsel5 rsel6 rsel7 rsel8 rsel9 rsel10 rsel11 rsel12 rsel13 rsel14 rsel15

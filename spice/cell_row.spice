@@ -26,9 +26,4 @@ Xc15 wbus rbus wsw15 wswb15 rsw15 rswb15 vdda vss storage_cell
 
 * precharge: rbus to vref while the amplifier is reset, wide because vref sits 1.6 V up
 XMpre rbus presw vref vss sg13_hv_nmos w=10u l=0.6u
-
-* wire estimates: two 320 um buses with a grounded shield between them
-Cwire_wbus wbus vss 50f
-Cwire_rbus rbus vss 50f
-Cwire_coupling wbus rbus 0.1f
 .ends cell_row

@@ -15,7 +15,4 @@ XMwp wbus wswb sn vdda sg13_hv_pmos w=4u l=0.5u
 * read gate
 XMrn rbus rsw sn vss sg13_hv_nmos w=2u l=0.6u
 XMrp rbus rswb sn vdda sg13_hv_pmos w=4u l=0.5u
-
-* wire estimate, storage node
-Cwire_sn sn vss 3f
 .ends storage_cell
