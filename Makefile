@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: setup pipeline test unit signoff sim sizing clean
+.PHONY: setup pipeline test unit signoff sim sizing crossings crossing-runs clean FORCE
 
 setup:
 	@for tool in ngspice signoff $(PYTHON) patch; do \
@@ -26,6 +26,28 @@ signoff:
 # one bench at one corner while designing: make sim BENCH=read_loop CORNER=ff_hot
 sim:
 	signoff sim signoff/weirpipe.toml $(BENCH) --corner $(CORNER)
+
+# each block's shortest bench at the crossings of the supply and temperature ranges
+# make crossings, or make -j2 crossings for two runs at once
+CROSSINGS := ss_cold_high ff_hot_low ss_fast_passives ff_slow_passives
+CROSSING_BENCHES := edges write_loop read_loop settling
+CROSSING_RUNS := $(foreach corner,$(CROSSINGS),$(foreach bench,$(CROSSING_BENCHES),$(bench)-$(corner))) \
+                 pipeline-ss_cold_high pipeline-ff_hot_low
+CROSSING_LOGS := $(CROSSING_RUNS:%=build/crossings/%.log)
+
+# A run that misses a row or cannot run still leaves its log, and -k lets the others finish.
+crossings:
+	@$(MAKE) --no-print-directory -k crossing-runs
+
+crossing-runs: $(CROSSING_LOGS)
+
+$(CROSSING_LOGS): build/crossings/%.log: FORCE
+	@mkdir -p build/crossings
+	@echo "crossing $*"
+	@signoff sim crossings/weirpipe.toml $(word 1,$(subst -, ,$*)) --corner $(word 2,$(subst -, ,$*)) \
+	  -j 1 --out build/crossings/$* > $@ 2>&1; status=$$?; grep -h -e '^row ' -e 'SIGNOFF' $@; exit $$status
+
+FORCE:
 
 sizing:
 	$(PYTHON) sizing/cv_table.py
