@@ -43,9 +43,9 @@ crossing-runs: $(CROSSING_LOGS)
 
 $(CROSSING_LOGS): build/crossings/%.log: FORCE
 	@mkdir -p build/crossings
-	@echo "crossing $*"
 	@signoff sim crossings/weirpipe.toml $(word 1,$(subst -, ,$*)) --corner $(word 2,$(subst -, ,$*)) \
-	  -j 1 --out build/crossings/$* > $@ 2>&1; status=$$?; grep -h -e '^row ' -e 'SIGNOFF' $@; exit $$status
+	  -j 1 --out build/crossings/$* > $@ 2>&1; status=$$?; \
+	  grep -h -e '^row ' -e 'SIGNOFF' $@ | sed 's|^|$*: |'; exit $$status
 
 FORCE:
 
