@@ -1,13 +1,7 @@
 weirpipe droop: three levels read after a short hold, then written again and read after 4 us
-.include $ROOT/spice/weirpipe.spice
-.include $ROOT/spice/cell_row.spice
-.include $ROOT/spice/shifter_row.spice
-.include $ROOT/benches/fixture.spice
+.include $ROOT/benches/channel.spice
 
-Vdda vdda 0 {vdd}
 Vddl vddl 0 {vddl}
-Vref vref_source 0 1.6
-Vtest vtest_source 0 2.1
 
 * cells 0, 1 and 2 hold 1.6, 2.1 and 2.6 V
 Vin vin_source 0 pwl(
@@ -42,33 +36,27 @@ Vrst d_rst 0 pwl(
 + 350.2n {vddl}  365n {vddl}  365.2n 0  450n 0  450.2n {vddl}  4590n {vddl}  4590.2n 0
 + 4675n 0  4675.2n {vddl}  4690n {vddl}  4690.2n 0  4775n 0  4775.2n {vddl}  4790n {vddl}
 + 4790.2n 0  4875n 0  4875.2n {vddl})
-Vtsel d_tsel 0 0
 
-Xbench vdda vddl 0 vin_source vtest_source vref_source out
-+ d_wsel0 d_wsel1 d_wsel2 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ d_rsel0 d_rsel1 d_rsel2 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ d_pre d_rst d_tsel fixture
-
-* every cell starts where a read leaves it
-.ic v(xbench.xdut.xrow.xc0.sn)=1.6 v(xbench.xdut.xrow.xc1.sn)=1.6 v(xbench.xdut.xrow.xc2.sn)=1.6 v(xbench.xdut.xrow.xc3.sn)=1.6 v(xbench.xdut.xrow.xc4.sn)=1.6 v(xbench.xdut.xrow.xc5.sn)=1.6 v(xbench.xdut.xrow.xc6.sn)=1.6 v(xbench.xdut.xrow.xc7.sn)=1.6
-.ic v(xbench.xdut.xrow.xc8.sn)=1.6 v(xbench.xdut.xrow.xc9.sn)=1.6 v(xbench.xdut.xrow.xc10.sn)=1.6 v(xbench.xdut.xrow.xc11.sn)=1.6 v(xbench.xdut.xrow.xc12.sn)=1.6 v(xbench.xdut.xrow.xc13.sn)=1.6 v(xbench.xdut.xrow.xc14.sn)=1.6 v(xbench.xdut.xrow.xc15.sn)=1.6
-
-* KLU, reltol 1e-3 and trtol 10 run 2.4 times faster than reltol 1e-4. They moved
-* the pipeline reads at tt by 20 uV at most.
-.option method=gear reltol=1e-3 trtol=10 klu
 .control
 set num_threads=1
 save v(out)
 tran 1n 4875n 0 10n
-meas tran short0 find v(out) at=249n
-meas tran long0 find v(out) at=4674n
-meas tran short1 find v(out) at=349n
-meas tran long1 find v(out) at=4774n
-meas tran short2 find v(out) at=449n
-meas tran long2 find v(out) at=4874n
-echo "level, read after a short hold and after 4 us"
-echo "sample 1.6 $&short0 $&long0"
-echo "sample 2.1 $&short1 $&long1"
-echo "sample 2.6 $&short2 $&long2"
+
+* reads
+* The droop is formed here, in uV, because six printed digits of a 2 V node resolve only
+* 10 uV, and linearize puts a point on every nanosecond because meas would round each
+* read to 1 uV.
+linearize v(out)
+echo "level, read after a short hold, and the read after 4 us minus it in uV"
+let cell = 0
+foreach level 1.6 2.1 2.6
+  let short_index = 249 + 100*cell
+  let long_index = 4674 + 100*cell
+  let short = v(out)[$&short_index]
+  let long = v(out)[$&long_index]
+  let shift_uv = 1e6*(long - short)
+  echo "sample $level $&short $&shift_uv"
+  let cell = cell + 1
+end
 .endc
 .end

@@ -37,8 +37,7 @@ Xrow wbus rbus vref 0
 Vref vref_source 0 1.6
 Rvref vref_source vref 500
 Vrst rst 0 {reset*vdd}
-Vrstb rstb 0 {(1-reset)*vdd}
-Xamp rbus rbus vref rst rstb aout vbn vbnc vbp vbpc vdda 0 charge_amp
+Xamp rbus rbus vref rst aout vbn vbnc vbp vbpc vdda 0 charge_amp
 Xfollower aout out vbp vbpc vdda 0 source_follower
 Cout out 0 2p
 

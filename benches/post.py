@@ -41,26 +41,32 @@ def pipeline(text):
 
 
 def pedestal(text):
-    """Spread of one level in every cell, referred to the written level by the channel's mean gain."""
+    """Spread of one level in every cell, referred to the written level by the channel's mean gain.
+
+    Each row holds the cell, its level, the read's step from its own baseline in mV and
+    the read minus cell 0's read in uV.
+    """
     rows = samples(text, "sample", 4)
     expect(rows, 16, "pedestal")
     level = rows[0][1]
     if any(row[1] != level for row in rows):
         raise MeasureError("pedestal: cells hold different levels")
-    gains = [(row[2] - row[3]) / (level - 1.6) for row in rows]
-    gain = sum(gains) / len(gains)
+    gain = sum(row[2] for row in rows) / len(rows) / 1000 / (level - 1.6)
     if gain <= 0:
         raise MeasureError("pedestal: the read does not move")
-    return {"sigma_mv": 1000 * sigma([row[3] for row in rows]) / gain, "gain": gain}
+    return {"sigma_mv": sigma([row[3] for row in rows]) / 1000 / gain, "gain": gain}
 
 
 def paired_shift(rows, what):
-    """Worst difference of two reads of each level, referred to the written level."""
+    """Worst shift between two reads of each level, referred to the written level.
+
+    Each row holds the level, the first read in V and the second read minus the first in uV.
+    """
     levels = [row[0] for row in rows]
     slope, _ = line_fit(levels, [row[1] for row in rows])
     if slope == 0:
         raise MeasureError(f"{what}: the read does not move")
-    return 1000 * max(abs(row[2] - row[1]) for row in rows) / abs(slope)
+    return max(abs(row[2]) for row in rows) / 1000 / abs(slope)
 
 
 def droop(text):

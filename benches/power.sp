@@ -1,13 +1,7 @@
 weirpipe power: writing at 40 MHz and reading at 10 MHz together
-.include $ROOT/spice/weirpipe.spice
-.include $ROOT/spice/cell_row.spice
-.include $ROOT/spice/shifter_row.spice
-.include $ROOT/benches/fixture.spice
+.include $ROOT/benches/channel.spice
 
-Vdda vdda 0 {vdd}
 Vddl vddl 0 {vddl}
-Vref vref_source 0 1.6
-Vtest vtest_source 0 2.1
 
 * a full-scale square, so every write slot swings the write bus by 1 V
 Vin vin_source 0 pulse(1.6 2.6 50n 1n 1n 24n 50n)
@@ -48,20 +42,7 @@ Vr14 d_rsel14 0 pulse(0 {vddl} 1470n 0.2n 0.2n 79.8n 1600n)
 Vr15 d_rsel15 0 pulse(0 {vddl} 1570n 0.2n 0.2n 79.8n 1600n)
 Vpre d_pre 0 pulse({vddl} 0 60n 0.2n 0.2n 89.8n 100n)
 Vrst d_rst 0 pulse({vddl} 0 65n 0.2n 0.2n 84.8n 100n)
-Vtsel d_tsel 0 0
 
-Xbench vdda vddl 0 vin_source vtest_source vref_source out
-+ d_wsel0 d_wsel1 d_wsel2 d_wsel3 d_wsel4 d_wsel5 d_wsel6 d_wsel7 d_wsel8 d_wsel9 d_wsel10 d_wsel11 d_wsel12 d_wsel13 d_wsel14 d_wsel15
-+ d_rsel0 d_rsel1 d_rsel2 d_rsel3 d_rsel4 d_rsel5 d_rsel6 d_rsel7 d_rsel8 d_rsel9 d_rsel10 d_rsel11 d_rsel12 d_rsel13 d_rsel14 d_rsel15
-+ d_pre d_rst d_tsel fixture
-
-* every cell starts where a read leaves it
-.ic v(xbench.xdut.xrow.xc0.sn)=1.6 v(xbench.xdut.xrow.xc1.sn)=1.6 v(xbench.xdut.xrow.xc2.sn)=1.6 v(xbench.xdut.xrow.xc3.sn)=1.6 v(xbench.xdut.xrow.xc4.sn)=1.6 v(xbench.xdut.xrow.xc5.sn)=1.6 v(xbench.xdut.xrow.xc6.sn)=1.6 v(xbench.xdut.xrow.xc7.sn)=1.6
-.ic v(xbench.xdut.xrow.xc8.sn)=1.6 v(xbench.xdut.xrow.xc9.sn)=1.6 v(xbench.xdut.xrow.xc10.sn)=1.6 v(xbench.xdut.xrow.xc11.sn)=1.6 v(xbench.xdut.xrow.xc12.sn)=1.6 v(xbench.xdut.xrow.xc13.sn)=1.6 v(xbench.xdut.xrow.xc14.sn)=1.6 v(xbench.xdut.xrow.xc15.sn)=1.6
-
-* KLU, reltol 1e-3 and trtol 10 run 2.4 times faster than reltol 1e-4. They moved
-* the pipeline reads at tt by 20 uV at most.
-.option method=gear reltol=1e-3 trtol=10 klu
 .control
 set num_threads=1
 save vdda vddl i(Vdda) i(Vddl)

@@ -15,8 +15,6 @@ Xbias vbn vbnc vbp vbpc vdda 0 bias
 * switch lines through 200 Ohm, about a shifter output
 Vreset reset_line 0 {reset_on*vdd}
 Rreset reset_line rst 200
-Vresetb resetb_line 0 {(1-reset_on)*vdd}
-Rresetb resetb_line rstb 200
 Vread read_line 0 {read_on*vdd}
 Rread read_line rsw0 200
 Vreadb readb_line 0 {(1-read_on)*vdd}
@@ -39,8 +37,8 @@ Xrow wbus rbus vref off
 + vdda 0 cell_row
 
 * amplifier, injection between rbus and the input gate
-Xamp inn rbus vref rst rstb aout vbn vbnc vbp vbpc vdda 0 charge_amp
-Vinject inn rbus dc 0 ac 1
+Xamp sense rbus vref rst aout vbn vbnc vbp vbpc vdda 0 charge_amp
+Vinject sense rbus dc 0 ac 1
 
 * DC path for the operating point only
 * 100 MOhm puts its pole near 2.5 kHz. At 1 GOhm the row's junction leakage at 85 C moves aout
@@ -52,7 +50,7 @@ Cload out 0 2p
 
 .control
 set num_threads=1
-save vref aout rbus inn
+save vref aout rbus sense
 
 foreach run 1 2 3
   set phase_name = reset
@@ -72,12 +70,12 @@ foreach run 1 2 3
   let offset = abs(v(aout)-v(vref))*1000
   echo "op_offset_mv = $&offset"
 
-  * loop gain T = -v(rbus)/v(inn)
+  * loop gain T = -v(rbus)/v(sense)
   ac dec 50 100 10g
-  let loop = -v(rbus)/v(inn)
+  let loop = -v(rbus)/v(sense)
   let loop_db = db(loop)
   let loop_phase = 180/pi*cph(loop)
-  let gain_db = db(-v(aout)/v(inn))
+  let gain_db = db(-v(aout)/v(sense))
   let low_gain_db = gain_db[0]
   echo "{$phase_name}_amplifier_gain_db = $&low_gain_db"
 

@@ -49,7 +49,7 @@ Cwire_rstswb rstswb 0 20f
 * cell_row's precharge nMOS is not here. Its gate line and both sides match the read nMOS's.
 Vref vref_source 0 1.6
 Rvref vref_source vref 500
-Xamp rbus rbus vref rstsw rstswb aout vbn vbnc vbp vbpc vdda 0 charge_amp
+Xamp rbus rbus vref rstsw aout vbn vbnc vbp vbpc vdda 0 charge_amp
 Xfollower aout out vbp vbpc vdda 0 source_follower
 Cout out 0 2p
 

@@ -1,6 +1,10 @@
 * pointer timing: cells 0 to 15 written from write_start in 25 ns slots, and read in
 * 100 ns cycles from read_start, while the later cells are still being written.
 * The amplifier idles in reset until the first read.
+.param write_start=50n read_start=75n edge_time=0.2n
+.csparam write_start={write_start}
+.csparam read_start={read_start}
+
 Vw0 d_wsel0 0 pulse(0 {vddl} {write_start+0n} {edge_time} {edge_time} 19.8n 1)
 Vw1 d_wsel1 0 pulse(0 {vddl} {write_start+25n} {edge_time} {edge_time} 19.8n 1)
 Vw2 d_wsel2 0 pulse(0 {vddl} {write_start+50n} {edge_time} {edge_time} 19.8n 1)
@@ -35,4 +39,3 @@ Vr14 d_rsel14 0 pulse(0 {vddl} {read_start+1420n} {edge_time} {edge_time} 79.8n 
 Vr15 d_rsel15 0 pulse(0 {vddl} {read_start+1520n} {edge_time} {edge_time} 79.8n 1)
 Vpre d_pre 0 pulse({vddl} 0 {read_start+10n} {edge_time} {edge_time} 89.8n 100n)
 Vrst d_rst 0 pulse({vddl} 0 {read_start+15n} {edge_time} {edge_time} 84.8n 100n)
-Vtsel d_tsel 0 0

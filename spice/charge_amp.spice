@@ -1,11 +1,12 @@
 * read charge amplifier
-.subckt charge_amp inn rbus vref rst rstb aout vbn vbnc vbp vbpc vdda vss
+.subckt charge_amp sense rbus vref rst aout vbn vbnc vbp vbpc vdda vss
 
 * tail, 12 units (120 uA), no cascode: only 0.6 V is left above it at ss_cold
 XMtail tail vbp vdda vdda sg13_hv_pmos w=20u l=2u m=12
 
 * input pair in its own n-well tied to the tail, wide and short for gm/ID near 14
-XMinput_inn fold_right inn tail tail sg13_hv_pmos w=160u l=0.4u ng=16
+* sense is the input gate. The channel ties it to rbus, and read_loop opens the loop there.
+XMinput_sense fold_right sense tail tail sg13_hv_pmos w=160u l=0.4u ng=16
 XMinput_ref fold_left vref tail tail sg13_hv_pmos w=160u l=0.4u ng=16
 
 * folding sinks, 16 units (160 uA), 30 uA above the tail so no cascode starves in slew
@@ -40,7 +41,7 @@ XCload aout vss cap_cmim w=26u l=26u
 XCf rbus aout cap_cmim w=20.8u l=20.8u
 
 * reset switch
-* rstb stays unused. The nMOS alone clears Cf to within 0.02 mV in the 15 ns reset at every
-* corner, ss_cold included.
+* An nMOS alone clears Cf to within 0.02 mV in the 15 ns reset at every corner, ss_cold
+* included, so it has no pMOS half.
 XMreset rbus rst aout vss sg13_hv_nmos w=10u l=0.6u
 .ends charge_amp

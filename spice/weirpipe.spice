@@ -37,6 +37,6 @@ Xrow wbus rbus vref presw
 + vdda vss cell_row
 
 * read path
-Xamp rbus rbus vref rstsw rstswb aout ibias vbnc vbp vbpc vdda vss charge_amp
+Xamp rbus rbus vref rstsw aout ibias vbnc vbp vbpc vdda vss charge_amp
 Xfollower aout out vbp vbpc vdda vss source_follower
 .ends weirpipe

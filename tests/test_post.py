@@ -50,11 +50,13 @@ class Pipeline(unittest.TestCase):
                 post.pipeline(text)
 
 
-def pedestal_log(offsets):
+def pedestal_log(offsets, gain=0.8):
+    """Cell k reads 1 V * gain below its baseline, shifted by offsets[k] of written level."""
     lines = []
     for cell, offset in enumerate(offsets):
-        read = 1.6 - 0.8 * (1.0 + offset)
-        lines.append(f"sample {cell} 2.6 1.6 {read:.6f}")
+        step_mv = 1000 * gain * 1.0
+        offset_uv = -1e6 * gain * (offset - offsets[0])
+        lines.append(f"sample {cell} 2.6 {step_mv:.6g} {offset_uv:.6g}")
     return "\n".join(lines) + "\n"
 
 
@@ -63,8 +65,19 @@ class Pedestal(unittest.TestCase):
         offsets = [0.002 if cell % 2 else -0.002 for cell in range(16)]
         figures = post.pedestal(pedestal_log(offsets))
         # sample sigma of +-2 mV over 16 cells
-        self.assertAlmostEqual(figures["sigma_mv"], 2.0 * (16 / 15) ** 0.5, delta=0.01)
-        self.assertAlmostEqual(figures["gain"], 0.8, delta=0.001)
+        self.assertAlmostEqual(figures["sigma_mv"], 2.0 * (16 / 15) ** 0.5, delta=0.001)
+        self.assertAlmostEqual(figures["gain"], 0.8, delta=0.0001)
+
+    def test_referred_by_gain(self):
+        offsets = [0.002 if cell % 2 else -0.002 for cell in range(16)]
+        figures = post.pedestal(pedestal_log(offsets, gain=0.4))
+        self.assertAlmostEqual(figures["sigma_mv"], 2.0 * (16 / 15) ** 0.5, delta=0.001)
+        self.assertAlmostEqual(figures["gain"], 0.4, delta=0.0001)
+
+    def test_microvolt_spread(self):
+        offsets = [1e-6 * (cell % 2) for cell in range(16)]
+        sigma_mv = post.pedestal(pedestal_log(offsets))["sigma_mv"]
+        self.assertAlmostEqual(sigma_mv, 0.0005 * (16 / 15) ** 0.5, delta=0.00001)
 
     def test_flat_is_zero(self):
         self.assertAlmostEqual(post.pedestal(pedestal_log([0.0] * 16))["sigma_mv"], 0.0, places=6)
@@ -74,30 +87,48 @@ class Pedestal(unittest.TestCase):
         with self.assertRaises(MeasureError):
             post.pedestal(text)
 
+    def test_read_that_rises(self):
+        text = pedestal_log([0.0] * 16).replace(" 800 ", " -800 ")
+        with self.assertRaises(MeasureError):
+            post.pedestal(text)
+
     def test_missing(self):
         with self.assertRaises(MeasureError):
             post.pedestal("\n".join(pedestal_log([0.0] * 16).splitlines()[:15]))
 
 
-def paired_log(shifts):
+def paired_log(shifts, gain=0.8):
+    """Level, first read and the second read minus the first in uV, for shifts of written level."""
     lines = []
     for level, shift in zip((1.6, 2.1, 2.6), shifts):
-        first = 1.6 - 0.8 * (level - 1.6)
-        lines.append(f"sample {level} {first:.6f} {first - 0.8 * shift:.7f}")
+        first = 1.6 - gain * (level - 1.6)
+        lines.append(f"sample {level} {first:.6f} {-1e6 * gain * shift:.6g}")
     return "\n".join(lines) + "\n"
 
 
 class Paired(unittest.TestCase):
     def test_droop_known(self):
-        self.assertAlmostEqual(post.droop(paired_log([0, 0.0005, 0.001]))["droop_mv"], 1.0, delta=0.001)
+        self.assertAlmostEqual(post.droop(paired_log([0, 0.0005, 0.001]))["droop_mv"], 1.0, delta=0.0001)
+
+    def test_gain_refers_the_shift(self):
+        self.assertAlmostEqual(post.droop(paired_log([0, 0.0005, 0.001], gain=0.4))["droop_mv"], 1.0,
+                               delta=0.0001)
+
+    def test_one_microvolt(self):
+        # a 1 uV droop of written level reads 0.8 uV at out and must come back as 0.001 mV
+        self.assertAlmostEqual(post.droop(paired_log([0, 1e-6, 0]))["droop_mv"], 0.001, delta=1e-6)
 
     def test_worst_either_order(self):
-        self.assertAlmostEqual(post.kickback(paired_log([0.0003, -0.0007, 0]))["shift_mv"], 0.7, delta=0.001)
-        self.assertAlmostEqual(post.kickback(paired_log([-0.0007, 0.0003, 0]))["shift_mv"], 0.7, delta=0.001)
+        self.assertAlmostEqual(post.kickback(paired_log([0.0003, -0.0007, 0]))["shift_mv"], 0.7, delta=0.0001)
+        self.assertAlmostEqual(post.kickback(paired_log([-0.0007, 0.0003, 0]))["shift_mv"], 0.7, delta=0.0001)
 
     def test_short(self):
         with self.assertRaises(MeasureError):
             post.droop("\n".join(paired_log([0, 0, 0]).splitlines()[:2]))
+
+    def test_garbled(self):
+        with self.assertRaises(MeasureError):
+            post.kickback(paired_log([0, 0, 0]).replace("sample 2.1 ", "sample 2.1 x "))
 
 
 class RecordedRun(unittest.TestCase):

@@ -1,0 +1,14 @@
+# Benches
+
+Files ending in `.sp` are decks, one a bench, which `signoff/weirpipe.toml` names. Files ending in
+`.spice` are included by decks and never run alone.
+
+| Include | Holds |
+|---|---|
+| channel.spice | the channel in its fixture, supplies, references, the circuit start and the simulator options that every whole-channel deck shares |
+| fixture.spice | source impedances, the 2 pF output load, the stdcell pointer buffers and the seven load channels on the switch lines |
+| write_then_read.spice | pointer timing of the pipeline and pedestal decks: 16 writes at 40 MHz, reads at 10 MHz trailing them |
+
+The Python files are the decks' post scripts: `post.py` (pipeline, pedestal, droop, kickback) and
+`stress.py`. A whole-channel deck includes `channel.spice`, drives the logic supply (`Vddl`), vin
+and the pointers it needs, and leaves the rest low.
