@@ -2,8 +2,10 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 PYTHON ?= python3
+# the kit's Python, which has the klayout module (and gdstk from PyPI)
+PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: setup pipeline test unit signoff sim sizing crossings crossing-runs clean FORCE
+.PHONY: setup pipeline test unit signoff sim sizing layout plots crossings crossing-runs clean FORCE
 
 setup:
 	@for tool in ngspice signoff $(PYTHON) patch; do \
@@ -19,7 +21,7 @@ test: unit signoff
 unit:
 	$(PYTHON) -m unittest discover -s tests -t .
 
-signoff:
+signoff: layout
 	@echo "open items (signoff/pending):"; grep -v '^#' signoff/pending | grep . ; echo
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
@@ -53,6 +55,16 @@ sizing:
 	$(PYTHON) sizing/cv_table.py
 	$(PYTHON) sizing/gmid_table.py > /dev/null
 	$(PYTHON) sizing/delay_table.py > /dev/null
+
+# the drawn row, then Magic's extraction of it with XMj's second diffusion put back (layout/junctions.py),
+# which is the netlist that signoff/cell_row.toml simulates
+layout:
+	$(PYTHON_EXE) layout/cell_row.py
+	signoff extract signoff/cell_row.toml cell_row --to build/magic -D junctions=
+	$(PYTHON) layout/junctions.py build/magic/cell_row.spice build/extracted/cell_row.junctions.spice
+
+plots: layout
+	KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/plot_row.py
 
 clean:
 	rm -rf build
