@@ -5,7 +5,7 @@ Writes build/gds/cell_row.gds. Units are um; y grows from the lower ptap rail (y
 switch-line edge (y = TOP), where every switch line ends on Metal3.
 
 A column, bottom to top: ptap rail R0 (vss), the compensating junction XMj, the sn hub, the storage
-gate XMs, ptap rail R1 (vss), the read band (nMOS, pMOS in its n-well, vdda rail on Metal2), the
+gate XMs, ptap rail R1 (vss), the read band (nMOS, pMOS in its n-well, vdda rail on Metal2), a vss guard, the
 Metal2 bus bundle rbus / shield (vss) / wbus, the write band (vdda rail, pMOS in its n-well, nMOS),
 and the switch lines on Metal3 up to the top edge. sn crosses the bundle once, on Metal1, through a
 gap in the vss Metal1 that lies under the shield.
@@ -33,7 +33,8 @@ WIDTH = LEFT + (CELLS + 2) * PITCH + PRE_W + RIGHT
 TOP = 35.5
 R0, R1 = 0.5, 24.0                           # bottom of the two ptap rails (0.78 um of Activ)
 RBUS, SHIELD, WBUS = 29.25, 30.25, 31.25     # centre lines of the 0.5 um Metal2 buses
-VDD_R, VDD_W = 28.4, 32.1                    # centre lines of the 0.4 um vdda rails
+VDD_R, VDD_W = 27.9, 32.1                    # centre lines of the 0.4 um vdda rails
+GUARD = 28.6                                 # centre line of the 0.3 um vss guard between vdda and rbus
 OY_R, OY_W = 26.1, 32.8                      # bottom of the read and write switch Activ
 SN_X = 13.5                                  # the storage node's riser, Metal2 over XMs, Metal1 above
 SN_R, SN_W = 25.35, 34.55                    # centre lines of the sn bars under the read and over the write switches
@@ -138,8 +139,9 @@ def column(x0, dummy=False):
     stub(x0 + 3.35, OY_R + 1.05, RBUS + 0.2, None if dummy else RBUS)
     stub(x0 + 8.65, OY_R + 0.95, RBUS + 0.2, None if dummy else RBUS)
     stub(x0 + 11.3, OY_R + 0.9, VDD_R + 0.2, VDD_R)
-    # the shield's tie to vss: a Metal1 strap from R1 to the Metal1 under the shield
+    # the ties to vss of the guard under rbus and of the shield: a Metal1 strap from R1 to the Metal1 under the shield
     stub(x0 + 16.0, R1 + 0.3, SHIELD)
+    via1(x0 + 16.0, GUARD)
     via1(x0 + 16.0, SHIELD)
     # sn riser on Metal1 across the bundle to the bar over the write switches
     rect(M1, x0 + SN_X - 0.15, SN_R - 0.15, x0 + SN_X + 0.15, SN_W + 0.15)
@@ -180,7 +182,7 @@ def main():
     place("ptap", 0.3, R1)
     for y in (R0, R1):
         rect(M1, 0.3, y + 0.09, WIDTH - 0.3, y + 0.69)
-    for y, width in ((RBUS, 0.5), (SHIELD, 0.5), (WBUS, 0.5), (VDD_R, 0.4), (VDD_W, 0.4)):
+    for y, width in ((RBUS, 0.5), (SHIELD, 0.5), (WBUS, 0.5), (VDD_R, 0.4), (VDD_W, 0.4), (GUARD, 0.3)):
         rect(M2, 0, y - width / 2, WIDTH, y + width / 2)
     rect(TGO, 0, 0.1, WIDTH, TOP - 0.1)
     # Metal1 on vss under the shield closes the gap between the bands but where sn crosses
