@@ -1,6 +1,5 @@
 * channel in its fixture, with supplies, references, circuit start and simulator options
 .include $ROOT/spice/weirpipe.spice
-.include $ROOT/spice/cell_row.spice
 .include $ROOT/spice/shifter_row.spice
 .include $ROOT/benches/fixture.spice
 

@@ -1,3 +1,4 @@
+#!/usr/bin/env python3
 """Post script of the coupling bench: the extracted couplings of the write bus, in fF.
 
 Reads cell_row's capacitors from $SIGNOFF_NETLIST and prints wbus to rbus, wbus to the storage
@@ -5,23 +6,57 @@ node being read (cell 0) and the largest wbus to a held storage node (cells 1 to
 """
 
 import os
+import sys
 from collections import defaultdict
 
-farads, inside = defaultdict(float), False
-for line in open(os.environ["SIGNOFF_NETLIST"]):
-    words = line.lower().split()
-    if words[:1] == [".subckt"]:
-        inside = words[1] == "cell_row"
-    elif words[:1] == [".ends"]:
-        inside = False
-    elif inside and words[0].startswith("c") and len(words) >= 4:
-        farads[frozenset(words[1:3])] += float(words[3])
+
+def capacitors(text, cell="cell_row"):
+    """Capacitance between each pair of nets inside one subcircuit, in F."""
+    farads, inside, found = defaultdict(float), False, False
+    for line in text.splitlines():
+        words = line.lower().split()
+        if not words:
+            continue
+        if words[0] == ".subckt":
+            inside = len(words) > 1 and words[1] == cell
+            found |= inside
+        elif words[0] == ".ends":
+            inside = False
+        elif inside and words[0].startswith("c"):
+            try:
+                farads[frozenset(words[1:3])] += float(words[3])
+            except (IndexError, ValueError):
+                raise ValueError(f"garbled capacitor line: {line!r}") from None
+    if not found:
+        raise ValueError(f"no .subckt {cell}")
+    if not farads:
+        raise ValueError(f"{cell} has no capacitors, so it was not extracted")
+    return farads
 
 
-def femto(a, b):
-    return farads[frozenset((a, b))] * 1e15
+def couplings(text):
+    farads = capacitors(text)
+
+    def femto(a, b):
+        return farads[frozenset((a, b))] * 1e15
+
+    held = [f"xc{cell}_sn" for cell in range(1, 16)]
+    if not any(net in pair for pair in farads for net in held + ["xc0_sn"]):
+        raise ValueError("no storage node xcK_sn among the capacitors")
+    return {"wbus_rbus_ff": femto("wbus", "rbus"),
+            "wbus_sn_read_ff": femto("wbus", "xc0_sn"),
+            "wbus_sn_held_ff": max(femto("wbus", net) for net in held)}
 
 
-print(f"wbus_rbus_ff = {femto('wbus', 'rbus'):.4g}")
-print(f"wbus_sn_read_ff = {femto('wbus', 'xc0_sn'):.4g}")
-print(f"wbus_sn_held_ff = {max(femto('wbus', f'xc{k}_sn') for k in range(1, 16)):.4g}")
+def main():
+    try:
+        with open(os.environ["SIGNOFF_NETLIST"]) as netlist:
+            figures = couplings(netlist.read())
+    except (KeyError, OSError, ValueError) as error:
+        sys.exit(f"coupling_caps.py: {error}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.4g}")
+
+
+if __name__ == "__main__":
+    main()

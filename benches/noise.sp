@@ -1,5 +1,4 @@
 weirpipe read noise: .noise of the write, reset and transfer phases, referred to the written level
-.include $ROOT/spice/cell_row.spice
 
 * which phase the switches are set for
 .param write=1 reset=0 transfer=0

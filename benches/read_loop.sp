@@ -1,5 +1,4 @@
 read_loop: charge amplifier loop gain in reset, gap and transfer
-.include $ROOT/spice/cell_row.spice
 
 * phase select, changed between runs
 .param reset_on=1 read_on=0

@@ -1,5 +1,4 @@
 write driver loop gain, with cell 0 on wbus and with wbus alone
-.include $ROOT/spice/cell_row.spice
 
 * supply and bias
 Vdda vdda 0 {vdd}

@@ -1,10 +1,11 @@
 Design review
 =============
 
-The plan was reviewed before any design work, by hand against the kit's model
-cards and with only the requirements and the plan in hand, and a second reading
-of the plan added case 11. Each finding is a concrete failing case. The table
-keeps what was changed and which run now shows it.
+Before any design work, reviewers who had no part in the plan read it against
+the requirements and the kit's model cards. They worked each case by
+calculation and simulated nothing. A second reading of the plan added case 11.
+Each finding is a concrete failing case, and the table keeps what was changed
+and which run or row now covers it.
 
 .. list-table::
    :header-rows: 1
@@ -71,7 +72,9 @@ keeps what was changed and which run now shows it.
      - degrades reliability
      - Rail-to-rail devices use L of at least 0.6 um (nMOS) and 0.5 um (pMOS),
        and the datasheet states the overstress.
-     - stress bench at ff_hot and sf_cold (not built yet, listed as pending)
+     - stress bench at ff_hot and sf_cold, with a row for every rating that
+       holds. It found 4.2 V on shifter gates, more than the 3.6 V supply,
+       which the README states.
    * - 9
      - The whole-channel transients first planned used most of the CI time.
      - degrades margin
@@ -85,20 +88,93 @@ keeps what was changed and which run now shows it.
      - The port table gives 1.3 to 2.6 V.
      - pipeline at every corner
    * - 11
-     - The kit's LVS extraction gives devices and junctions but no wire or
-       coupling capacitance. A drawn row whose shield leaves 4 fF between wbus
-       and rbus would extract clean and pass every bench while the silicon
-       reads 8 mV off, and settling would be judged on a lighter bus.
+     - A drawn row whose shield leaves 4 fF between wbus and rbus moves a read
+       by 8 mV, and settling judged on a row without wiring sees a lighter
+       bus.
      - blocks droop and settling on the drawn row
-     - Not built yet. The drawn row must carry wire-to-ground and wire-to-wire
-       capacitance computed from its geometry (at least wbus, rbus, the
-       storage nodes and the switch lines), and the flow must stop when they
-       are missing.
-     - listed as pending until the row is drawn
+     - signoff's pex is Magic's capacitance extraction, wire to ground and
+       coupling both, and its netlist of cell_row is what every bench
+       simulates. We compute no wire capacitance of our own. Only the first
+       four reads of the pipeline bench overlap a moving write bus, because
+       the pedestal writes a DC level and kickback reads after its writes.
+     - row ``coupling`` of ``signoff/cell_row.toml`` (a 1 V write-bus step
+       during a read, on the extracted row), the floating-shield fault, and
+       pipeline reads 0 to 3 on the extracted row
 
 The reviewers also worked through off-switch leakage, driver and follower
 headroom at ss_cold, reset as the worst phase-margin case, the 5 ns guard gaps
 against 2 ns of skew, precharge against vref behind 500 Ohm, follower recovery
 within the 20 ns reset, shifter switching at sf_cold, pedestal sigma, noise,
-power and kickback paths, and found them sound. Random shifter states at
-power-up close many switches until the sequencer resets, which fails no row.
+power and kickback paths, and these cases showed no fault. Random shifter
+states at power-up close many switches until the sequencer resets, which fails
+no row.
+
+Review of the remaining work
+----------------------------
+
+After the first channel landed, one reviewer who had no part in the plan read
+the specification, the plan, the kit notes, the landed project and the work
+that follows it, and worked cases through them by calculation. One step was
+run: the sign-off command's node renaming on the decks' ``.ic`` lines.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 12
+     - The decks set every cell with ``.ic`` on ``xbench.xdut.xrow.xcK.sn``.
+       The extracted row is flat, signoff renames inner nodes only below an
+       instance that the deck makes, and ngspice's 'IC on non-existent node'
+       voids every channel run.
+     - blocks every met row
+     - The cells start through the circuit. ``benches/channel.spice`` closes
+       every read switch from 1 to 30 ns with precharge and reset, and no
+       deck reaches inside the row.
+     - every channel bench on the extracted row
+   * - 13
+     - LVS takes storage_cell from its own file, and its estimated
+       ``Cwire_sn`` is an ideal element that LVS refuses.
+     - blocks the drawn row
+     - storage_cell and cell_row carry no wire estimate. The fixture's seven
+       load channels carry the storage-node estimate instead.
+     - drc, lvs and pex of ``signoff/cell_row.toml``
+   * - 14
+     - A sequencer whose write pointer keeps circling overwrites cells before
+       they are read, and writes a cell while it is read, which joins wbus to
+       the virtual ground and rails aout.
+     - blocks pattern and INL
+     - The pipeline bench will run a capture sequence: 16 writes once, reads
+       in address order trailing them, never a cell written and read at once.
+     - not built yet: the sequencer and its d_cosim pipeline bench stand in
+       ``signoff/pending``
+   * - 15
+     - The model takes its parameters from the blocks that it is compared
+       with, so a fault inside them moves both sides of model_gain, and one
+       capacitance a cell makes the model linear by construction.
+     - blocks the model fault
+     - The model will carry each cell's C(V) from the extracted row, and the
+       model-moving fault will be held by a model figure with a row of its
+       own.
+     - not built yet: the model and its fault stand in ``signoff/pending``
+   * - 16
+     - The pedestal and kickback benches do not see wbus move during a read.
+       Only pipeline reads 0 to 3 do. A floating shield passes DRC and LVS,
+       because LVS does not compare a net with no devices.
+     - degrades coverage of an 8 mV silicon error
+     - cell_row has a row of its own for the charge that a 1 V wbus step puts
+       onto rbus during a read, and the layout fault leaves the shield
+       floating.
+     - row ``coupling`` and fault ``floating_shield`` of
+       ``signoff/cell_row.toml``
+   * - 17
+     - The model, its fault, the flow, the logic benches and d_cosim add
+       about 32 CPU minutes, so a drawn row landing at 160 would leave the
+       whole CI out of reach of 180.
+     - degrades CI limits
+     - The drawn row lands within 150 CPU minutes of a clean-clone CI run.
+     - the timed clean-clone run in the README

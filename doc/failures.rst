@@ -69,3 +69,58 @@ later at 3.6 V, where the rest of the path is fastest, and the gap stays within
 1.11 to 1.29 ns. Weakening the cross-coupled pull-ups for a fast turn-off made
 turn-on take up to 2.45 ns. Pull-ups that are switched off by their own side's
 output, with weak keepers, fixed it.
+
+Shifters latched high stalled the operating point
+-------------------------------------------------
+
+The first circuit start held every read pointer high from t = 0, so 16 more
+shifters sat latched high at the DC operating point. In the kickback deck at tt
+and sf_cold, KLU's dynamic gmin stepping, true gmin stepping and source
+stepping all failed, and the transient operating point stopped on 'timestep too
+small'. The same deck converged with the Sparse solver, and with KLU once the
+pointers were low at DC. The read pointers now rise at 1 ns, and the kickback
+operating point converges at all five corners. We did not find which node
+stalls the stepping.
+
+meas rounded every read to 1 uV
+-------------------------------
+
+After the decks formed droop and kickback in microvolts, the droop run at
+ff_hot printed whole microvolts (-26, -1 and 0). ngspice keeps a meas result
+from the control section to seven significant digits, which is 1 uV on a 2 V
+node. The decks now linearize v(out) onto the 1 ns grid of the transient and
+read it by index, which keeps full precision. The droop at 1.6 V then read
+-26.05 uV.
+
+Magic gave the compensating junction one diffusion
+--------------------------------------------------
+
+The first extraction of the drawn row gave XMj ad = 70 um2 and pd = 34 um as
+drawn, but as = 20.7 um2 and ps = 147 um, because Magic reports a device whose
+source and drain share a net with one measured diffusion. In a C-V sweep of one
+extracted cell that left the junction 30% short at 1.6 V and raised the storage
+INL at tt from 0.013% to 0.062%. Test layouts of a single device showed the
+drawing itself is exact. ``layout/junctions.py`` now gives each such device its
+measured diffusion twice, and signoff simulates that netlist through the
+``extracted`` key, which it still compares with the schematic and with Magic's
+capacitance. A U-shaped diffusion that Magic reads as one region was tried and
+added 15% of junction on the full row, so it was dropped.
+
+Supply coupled into the read bus
+--------------------------------
+
+The first drawn row put the read band's vdda rail 0.4 um from rbus, and the
+extraction gave 46 fF between them, so supply ripple reached the amplifier's
+virtual ground. A vss guard line between them brought it to 4.7 fF. Without a
+vss Metal1 strip under the shield, Magic also found 0.455 fF from wbus to rbus
+through the read bus's stubs past the shield, and with the strip it finds none.
+
+Shifter nodes overshoot the supply
+----------------------------------
+
+The stress bench found 4.20 V gate to source on a level-shifter keeper
+(sg13_hv_pmos) and 4.10 V gate to drain on an sg13_hv_nmos at sf_cold, on the
+schematic, against the 3.3 V rating, and 3.89 V at tt. Each input edge couples
+through the 20 um pull-downs' gate-drain overlap and drives the cross-coupled
+nodes to -0.6 V and 3.76 V for up to 0.5 ns. This is not fixed. The README
+states the overstress, and every other block stays at 2.7 V or less.
