@@ -19,11 +19,11 @@ Xmux vin vtest tsel tselb vmux vdda 0 input_mux
 Xdriver vmux wbus wbus vbn vdda 0 write_driver
 
 * pointers and reset
-* The read switch and reset start closed, so the cell starts at vref through the circuit.
-* At ff_hot the DC operating point fails and ngspice falls back on its transient one. Each
-* shifter input comes from a buffer, so the shifters still start in a defined state.
+* Reset is closed from the start and the read switch from 1 ns, so the cell starts at vref
+* through the circuit. The read pointer is low at the operating point, because one more
+* shifter latched high at DC stalled KLU's gmin stepping at ff_hot.
 Vwrite write_source 0 pwl(0 0 30n 0 30.2n {vddl} 50n {vddl} 50.2n 0)
-Vread read_source 0 pwl(0 {vddl} 20n {vddl} 20.2n 0 80n 0 80.2n {vddl} 160n {vddl} 160.2n 0)
+Vread read_source 0 pwl(0 0 1n 0 1.2n {vddl} 20n {vddl} 20.2n 0 80n 0 80.2n {vddl} 160n {vddl} 160.2n 0)
 Vreset reset_source 0 pwl(0 {vddl} 75n {vddl} 75.2n 0 165n 0 165.2n {vddl})
 Xbuffer_write write write_source vddl 0 sg13g2_buf_2
 Xbuffer_read read read_source vddl 0 sg13g2_buf_2

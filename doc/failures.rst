@@ -124,3 +124,19 @@ schematic, against the 3.3 V rating, and 3.89 V at tt. Each input edge couples
 through the 20 um pull-downs' gate-drain overlap and drives the cross-coupled
 nodes to -0.6 V and 3.76 V for up to 0.5 ns. This is not fixed. The README
 states the overstress, and every other block stays at 2.7 V or less.
+
+Writes during a read reach the read bus
+---------------------------------------
+
+In the clean-clone CI run that the README names, on the extracted row, the
+pedestal bench at tt (sample 1) read cells 0 to 3 with a 1.5 mV larger step at
+aout than cells 4 to 15, and the pipeline's reads 0 to 3
+sat about 0.5 mV low against its best-fit line, while the schematic row showed
+neither. Cells 0 to 3 are read while later cells are still being written. The
+extraction gives every storage node 0.33 fF to rbus, mostly the source and
+drain strips of its own read switches, so a cell written during a read pushes
+0.33 fF times its step onto the virtual ground. One write of a 1 V step moves
+the read by about 0.6 mV of written level, and a 100 ns read spans up to four
+write slots. All rows are still met with this in them (pattern 1.04 mV, INL
+0.071%, pedestal sigma 0.97 mV). This is not fixed. A read switch drawn with
+more space between its storage-node strip and its rbus strip would reduce it.

@@ -19,59 +19,184 @@ so droop, pedestal spread and digital kickback are the figures that matter.
 
 ## Results
 
-All figures below come from one `make test` run on a clean clone of commit
-8e5bf66 (`signoff run signoff/weirpipe.toml`, 8 cores), and every one is on the
-schematic. The drawn row, the model and the logic are not built yet, so the
-verdict is SIGNOFF OPEN.
+Every figure below comes from one `make test` run on a clean clone of commit
+c5c17c8 (`.ci/run`, 8 cores). The storage row (cells, switches and
+precharge) is the drawn `cell_row`, extracted by signoff, in every bench that
+holds it, and the last column says where a bench uses a schematic storage cell
+instead. The other blocks are schematics with junction areas, and the shifter
+row carries estimated wire loads for the switch lines that run on to the seven
+other channels. `signoff run signoff/cell_row.toml` ends SIGNOFF PASS, and
+`signoff run signoff/weirpipe.toml` ends SIGNOFF OPEN, because the model, the
+sequencer and its flow are not built yet.
 
-| Row | Limit | Worst over corners | Where |
-|---|---|---|---|
-| Pattern test, worst error after two-point calibration | 10 mV at tt | 0.93 mV | tt |
-| Pattern test at every corner | 10 mV | 1.23 mV | sf_cold |
-| INL from a best-fit line | 0.3% at tt | 0.062% | tt |
-| INL at every corner | 0.5% | 0.082% | sf_cold |
-| Hold droop after 4 us | 3 mV at ff_hot | 0.011 mV | ff_hot |
-| Pedestal sigma, 8 fixed-seed mismatch samples | 3 mV | 0.53 mV | tt, sample 4 |
-| Read shift from a 100 mV square on vddl | 1 mV | 0.036 mV | fs_hot |
-| Read amplifier error at the end of the 80 ns transfer | 1 mV | 0.051 mV | fs_hot |
-| Read amplifier phase margin, reset, gap and transfer | 60 deg or more | 69.3 deg | ff_hot, reset |
-| Write driver phase margin, with and without a cell | 55 deg or more | 66.6 deg | ff_hot, with a cell |
-| Power while writing at 40 MHz and reading at 10 MHz | 10 mW at tt | 4.38 mW | tt |
-| nMOS switch gate ahead of the pMOS gate on opening | 1 ns or more | 1.11 ns | sf_cold |
-| Read noise, stretch goal (.noise estimate) | 350 uV rms at tt | 392 uV rms, missed | tt |
-| Model read gain against transistors | 1% | not built yet | |
-| Sequencer bench, reset test, routed slack and violations | 0 failures, no negative slack | not built yet | |
+| Row | Limit | Best | Worst | Where | Storage row |
+|---|---|---|---|---|---|
+| pattern_typical: worst pattern error after two-point calibration | 10 mV at tt |  | 1.013 mV | tt | extracted |
+| pattern: the same at every corner | 10 mV | 0.907 mV | 1.042 mV | ss_cold | extracted |
+| inl_typical: INL from a best-fit line | 0.3% at tt |  | 0.0648% | tt | extracted |
+| inl: INL at every corner | 0.5% | 0.0559% | 0.0707% | sf_cold | extracted |
+| droop: hold droop after 4 us (resolves 0.001 uV) | 3 mV at ff_hot |  | 0.0205 mV | ff_hot | extracted |
+| pedestal_sigma: 8 fixed-seed samples (resolves 0.001 uV) | 3 mV | 0.670 mV | 0.973 mV | tt, sample 1 | extracted |
+| kickback: read shift from a 100 mV square on vddl (resolves 0.001 uV) | 1 mV | 0.0022 mV | 0.0178 mV | fs_hot | extracted |
+| settling: read amplifier error at 80 ns | 1 mV | 0.011 mV | 0.052 mV | fs_hot | extracted |
+| read_amp_phase_margin: reset, gap and transfer | 60 deg or more | 97.4 deg | 69.8 deg | ff_hot, reset | extracted |
+| write_driver_phase_margin: with and without a cell | 55 deg or more | 83.0 deg | 65.3 deg | ff_hot, with a cell | extracted |
+| power: writing at 40 MHz and reading at 10 MHz | 10 mW at tt |  | 4.38 mW | tt | extracted |
+| read_loop and write_loop operating points | 20 mV | 0.043 mV | 1.60 mV | ff_hot, read_loop | extracted |
+| switch_edge_gap: nMOS gate ahead of the pMOS gate | 1 ns or more | 1.288 ns | 1.112 ns | sf_cold | schematic |
+| switch_edge_gap_mismatch: 8 samples at tt and sf_cold | 1 ns or more | 1.219 ns | 1.104 ns | sf_cold, sample 7 | schematic |
+| write_driver_offset: 8 samples | 20 mV | 0.72 mV | 6.78 mV | tt, sample 2 | schematic |
+| read_amp_offset: 8 samples | 20 mV | 0.31 mV | 4.61 mV | tt, sample 5 | schematic |
+| stress: logic devices' gate voltages | 1.65 V | 1.09 V | 1.33 V | ff_hot | schematic |
+| stress: logic devices' drain-source voltage | 2.0 V (nMOS), 2.2 V (pMOS) | 1.10 V | 1.34 V | ff_hot | schematic |
+| stress: HV drain-source voltage | 5.3 V | 3.95 V | 4.20 V | sf_cold, pMOS | schematic |
+| stress: junctions | 12 V | 4.15 V | 4.20 V | sf_cold | schematic |
+| coupling (cell_row): 1 V wbus step during a read | 1 mV | 0.610 mV | 0.635 mV | ss_cold | extracted |
+| read_noise, stretch (.noise estimate) | 350 uV rms at tt |  | 397 uV rms, missed | tt | extracted |
+| model_gain | 1% |  | not built yet |  |  |
+| sequencer bench, reset test, routed slack and violations | 0 failures, no negative slack |  | not built yet |  |  |
 
-The last two rows stand in `signoff/pending`. The read noise is a stretch goal
-and gates nothing. Its estimate integrates the .noise of the write, reset and
-transfer phases from 1 kHz to 10 GHz (230, 199 and 248 uV referred to the
-written level at tt), and the write share runs above the 180 uV budgeted for
-the driver and the sampled kT/C.
+Droop, kickback and the pedestal spread are differences of two reads of a few
+microvolts. The decks read v(out) from the linearized waveform and form each
+difference in microvolts before printing it with six significant digits, so
+these rows resolve better than 0.001 uV at `out`. The read noise is a stretch
+goal and gates nothing. Its estimate integrates the .noise of the write, reset
+and transfer phases from 1 kHz to 10 GHz, and the write share runs above the
+180 uV budgeted for the driver and the sampled kT/C.
 
-The timed run took 27 min 6 s of wall time and 141 CPU minutes on 8 cores:
-1193 s for the benches and 430 s for the planted fault, which reruns the
-pipeline bench at tt with two read pointers crossed and is caught. One
-whole-channel transient, the 1.68 us pipeline deck at tt run alone in ngspice
-on one thread, takes 7.7 CPU minutes. Most of it goes to the 35 level shifters,
-because a trial run with ideal stand-ins for them took 28% of the time.
+On the extracted row, a cell written during a read moves that read by about
+0.6 mV of written level for a 1 V step, because each storage node has 0.33 fF
+to rbus through its own read switch's strips. The pedestal bench reads cells 0
+to 3 while later cells are being written, and they sit about 2 mV from cells 4
+to 15, so the spread row includes this. The schematic row shows no such step,
+and `doc/failures.rst` has the details.
+
+The timed run took 24 min 4 s of wall time and 129 CPU minutes on 8 cores
+(`/usr/bin/time` on `.ci/run` with an empty HOME), within the 150 CPU minutes
+that case 17 of the design review allows the drawn row. Of the wall time, signoff spent 1047 s on the channel's
+rows, 363 s on the crossed-pointer fault, which reruns the pipeline at tt, and
+43 s on the whole cell_row configuration with its fault.
 
 ## Getting started
 
 The project needs `signoff`, the sign-off command installed on the design
-machine, together with ngspice 45 with OSDI, the IHP SG13G2 kit under
-`$PDK_ROOT`, Python 3.11 or newer, make and patch. Only a run whose last line
-reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything still
+machine, together with ngspice 45 with OSDI, Magic and Netgen, KLayout, the
+IHP SG13G2 kit under `$PDK_ROOT` with its Python (`$PYTHON_EXE`, which has the
+klayout module), Python 3.11 or newer, make and patch. Only a run whose last
+line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything still
 failing is on the pending list (`signoff/pending`), which `make test` prints
 first.
 
 ```
-make setup       # checks the tools and the kit
+make setup       # checks the tools and the kit, installs gdstk into the kit's Python
 make pipeline    # the pattern test at tt: worst error and INL
-make test        # unit tests, then signoff run on every configuration
+make test        # unit tests, the drawn row, then signoff run on every configuration
 ```
 
-`make sim BENCH=settling CORNER=ff_hot` runs one bench at one corner, and
+`make sim BENCH=settling CORNER=ff_hot` runs one bench at one corner,
+`make layout` draws and extracts the row, `make plots` renders it to
+`doc/cell_row.png`, `make crossings` runs the corner crossings below, and
 `make sizing` regenerates the tables in `sizing/`.
+
+## The drawn row
+
+`layout/cell_row.py` draws `cell_row` with the kit's PCells, placed and wired
+in gdstk, and writes `build/gds/cell_row.gds`. The row is 380 x 35.5 um: a
+dummy cell at each end, the 16 cells at a 20 um pitch, and the precharge nMOS
+at the amplifier end. A cell holds, from the bottom, a vss tap rail, the
+compensating junction, the storage gate, a second vss tap rail, the read
+switches, then the bus bundle (rbus, a vss shield, wbus) and the write
+switches. The dummies have every terminal on vss, so LVS drops them.
+
+![cell_row](doc/cell_row.png)
+
+| Metal | Carries |
+|---|---|
+| Metal1 | device wiring, the two vss tap rails, a vss strip under the shield, the storage node's one crossing of the bus bundle |
+| Metal2 | wbus, rbus, the vss shield between them, a vss guard between rbus and the read band's vdda rail, both vdda rails, the storage-node strap over the storage gate |
+| Metal3 | switch lines and presw up to the top edge, where their pins are, and the strap joining the two vdda rails |
+
+signoff checks the row in `signoff/cell_row.toml` with the kit's KLayout DRC
+deck and with Magic and Netgen for LVS, and its pex is Magic's capacitance
+extraction, wire to ground and coupling both. That netlist is what every bench
+simulates, so the project computes no wire capacitance of its own. Magic gives
+a device whose source and drain share a net only one measured diffusion, which
+would leave the compensating junction 30% short, so `layout/junctions.py`
+gives each such device its measured diffusion twice, and both configurations
+simulate that netlist through signoff's `extracted` key.
+
+| Net | Extracted capacitance |
+|---|---|
+| wbus | 108.1 fF (51.8 fF to vss, 46.5 fF to vdda) |
+| rbus | 140.7 fF (125.8 fF to vss, 4.7 fF to vdda) |
+| each storage node | 17.80 fF, the same within 0.001 fF in all 16 cells (16.0 fF to vss, 0.73 fF to vdda, 0.34 fF to wbus, 0.33 fF to rbus, 0.05 to 0.13 fF to each of its own switch lines) |
+| wbus to rbus | none that Magic reports |
+
+These come from `make layout` on commit c5c17c8. The row's own coupling
+row holds the charge that a 1 V wbus step puts onto rbus during a read, which
+reaches rbus mainly through the read cell's 0.34 fF to wbus: 0.61 to 0.64 mV of
+written level against 1 mV, a tenth of the pattern row's 10 mV. With the
+shield left floating (the planted fault) it is about 23 mV. Magic also counts
+about 10 fF from each storage gate's area to the substrate, which the gate's
+model holds as well, so the extracted read gain may read about 1.5% high. It
+is common to all cells and drops out after calibration.
+
+## Corner crossings
+
+Before the corners were closed, each block's shortest bench ran once at four
+crossings of the specification's ranges that the locked corners leave out,
+with `make crossings` on the schematic of commit 4197788 (before the row was
+drawn). `crossings/weirpipe.toml` includes the sign-off configuration and adds
+the four corners, and it sits outside `signoff/`, so CI does not run it.
+
+| Crossing | Process | VDDA | VDDL | Temperature | Passives |
+|---|---|---|---|---|---|
+| ss_cold_high | ss | 3.6 V | 1.08 V | -40 C | wcs |
+| ff_hot_low | ff | 3.0 V | 1.08 V | 85 C | bcs |
+| ss_fast_passives | ss | 3.0 V | 1.08 V | -40 C | bcs |
+| ff_slow_passives | ff | 3.6 V | 1.32 V | 85 C | wcs |
+
+| Bench (block) | Figure | ss_cold_high | ff_hot_low | ss_fast_passives | ff_slow_passives | Limit |
+|---|---|---|---|---|---|---|
+| edges (level shifter) | switch-edge gap | 1.157 ns | 1.221 ns | 1.025 ns | 1.372 ns | 1 ns or more |
+| edges | worst shifter delay | 1.864 ns | 1.720 ns | 1.727 ns | 1.722 ns | no row |
+| write_loop (driver, mux, bias) | phase margin, with a cell / wbus alone | 77.6 / 86.4 deg | 69.1 / 72.4 deg | 72.3 / 74.4 deg | 74.5 / 83.3 deg | 55 deg or more |
+| write_loop | operating-point offset | 0.091 mV | 0.113 mV | 0.153 mV | 0.043 mV | 20 mV or less |
+| read_loop (amplifier, follower) | phase margin, reset / gap / transfer | 71.8 / 82.0 / 92.7 deg | 68.9 / 81.9 / 97.8 deg | 68.0 / 81.0 / 98.3 deg | 72.7 / 82.9 / 93.9 deg | 60 deg or more |
+| read_loop | worst operating-point offset | 0.287 mV | 0.859 mV | 0.212 mV | 3.14 mV | 20 mV or less |
+| settling (row, amplifier) | error at 80 ns | 0.0098 mV | 0.0403 mV | 0.0386 mV | 0.0083 mV | 1 mV or less |
+| pipeline (channel) | worst error / INL | 1.386 mV / 0.094% | 0.486 mV / 0.033% | not run | not run | 10 mV / 0.5% |
+
+Every row was met. The switch-edge gap comes closest, at 1.025 ns with fast
+passives, because the bcs rppd shortens the RC that delays the pMOS gate. Eight
+fixed-seed samples at that crossing gave 1.017 to 1.048 ns. A 10% longer
+resistor would lift it to 1.10 ns but slows the shifter's turn-off at ss_cold
+from 1.88 to 1.97 ns, so it was left as drawn.
+
+## Overstress
+
+The stress bench holds every device's terminal voltages over one write and one
+read against the ratings of the SG13G2 Process Specification (sections 2.1,
+2.2, 2.4 and 2.5). The logic devices, every drain-source voltage and every
+junction meet their ratings with margin, and each has a row. The HV gate
+rating does not: the specification allows 3.3 V from gate to source for L of
+0.6 um (nMOS) and 0.5 um (pMOS) or more. At sf_cold a level-shifter keeper
+(sg13_hv_pmos) sees 4.20 V from gate to source and an sg13_hv_nmos sees
+4.10 V from gate to drain, and at tt (3.3 V) the same bench gives 3.89 V.
+Each input edge couples through the 20 um pull-downs' gate-drain overlap and
+drives the cross-coupled nodes below ground and above vdda for up to 0.5 ns.
+Only the level shifters go above 3.3 V, and every other block stays at 2.7 V
+or less. These figures are on the schematic (stress bench of the same run).
+
+## Mismatch
+
+The pedestal row takes 8 fixed-seed samples at tt. The switch-edge gap keeps
+its row at every corner and adds 8 samples at tt and sf_cold, and the offsets
+bench gives both amplifiers' input offsets under the same 8 samples. Both
+amplifiers serve all 16 cells, so their offsets move every written level and
+every read alike and drop out of the pedestal spread. They are held to 20 mV,
+which keeps them well inside the driver's output headroom at 2.6 V and the
+amplifier's output range at full scale.
 
 ## Ports
 
@@ -146,7 +271,7 @@ cascode lines. Every current source is a unit device (nMOS 10/2 um or pMOS
 
 ## Design runs recorded once
 
-These ran outside CI, once, on the schematic.
+These ran outside CI, once, on the schematic before the row was drawn.
 
 | Run | Result |
 |---|---|
@@ -161,16 +286,14 @@ These ran outside CI, once, on the schematic.
 | Folder | Holds |
 |---|---|
 | spice/ | one subcircuit a file |
+| layout/ | the gdstk drawing of cell_row, the junction fix of its extraction, the script that renders it |
 | sizing/ | the scripts that make the gm/ID, delay and C-V tables, and the tables as CSV |
-| benches/ | ngspice decks, one a bench, the channel fixture and the post script |
+| benches/ | ngspice decks (`.sp`), their includes (`.spice`) and post scripts, listed in `benches/README.md` |
 | measure/ | the fits that the sizing and post scripts share |
-| signoff/ | the configuration, the copy of the locked limits and the pending list |
-| doc/ | design review and design failures |
+| signoff/ | the channel and cell_row configurations, the copy of the locked limits and the pending list |
+| crossings/ | the configuration for the corner crossings, which CI does not run |
+| doc/ | design review, design failures and the picture of the row |
 | tests/ | unit tests, own test inputs in tests/cases/ and planted-fault patches in tests/faults/ |
 
-The drawn row, the real-number model, the test-mode sequencer with its flow, the
-stress bench and the datasheet are not built yet. `signoff/pending` lists them.
-When the row is drawn, its extracted netlist must carry wire-to-ground and
-wire-to-wire capacitance computed from the drawn geometry (at least wbus, rbus,
-the storage nodes and the switch lines), and the flow must stop when that is
-missing, because the kit's LVS extraction gives devices and junctions only.
+The real-number model, the test-mode sequencer with its flow and the datasheet
+are not built yet, and `signoff/pending` lists them.
