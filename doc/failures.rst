@@ -120,10 +120,10 @@ Shifter nodes overshoot the supply
 
 The stress bench found 4.20 V gate to source on a level-shifter keeper
 (sg13_hv_pmos) and 4.10 V gate to drain on an sg13_hv_nmos at sf_cold, on the
-schematic, against the 3.3 V rating, and 3.89 V at tt. Each input edge couples
-through the 20 um pull-downs' gate-drain overlap and drives the cross-coupled
-nodes to -0.6 V and 3.76 V for up to 0.5 ns. This is not fixed. The README
-states the overstress, and every other block stays at 2.7 V or less.
+schematic, against the 3.3 V rating, and 3.89 V in one run at tt. Each input
+edge couples through the 20 um pull-downs' gate-drain overlap and drives the
+cross-coupled nodes to -0.6 V and 3.76 V for up to 0.5 ns. This is not fixed,
+and the README states the overstress.
 
 Writes during a read reach the read bus
 ---------------------------------------

@@ -20,7 +20,7 @@ so droop, pedestal spread and digital kickback are the figures that matter.
 ## Results
 
 Every figure below comes from one `make test` run on a clean clone of commit
-c5c17c8 (`.ci/run`, 8 cores). The storage row (cells, switches and
+87ee6ca (`.ci/run`, 8 cores). The storage row (cells, switches and
 precharge) is the drawn `cell_row`, extracted by signoff, in every bench that
 holds it, and the last column says where a bench uses a schematic storage cell
 instead. The other blocks are schematics with junction areas, and the shifter
@@ -71,11 +71,21 @@ to 3 while later cells are being written, and they sit about 2 mV from cells 4
 to 15, so the spread row includes this. The schematic row shows no such step,
 and `doc/failures.rst` has the details.
 
-The timed run took 24 min 4 s of wall time and 129 CPU minutes on 8 cores
-(`/usr/bin/time` on `.ci/run` with an empty HOME), within the 150 CPU minutes
-that case 17 of the design review allows the drawn row. Of the wall time, signoff spent 1047 s on the channel's
-rows, 363 s on the crossed-pointer fault, which reruns the pipeline at tt, and
-43 s on the whole cell_row configuration with its fault.
+Two timed runs of `.ci/run` (`/usr/bin/time`, clean clones, empty HOME) did the
+same work. Commit c5c17c8 took 24 min 4 s of wall time and 129 CPU minutes on 8
+cores, and commit 87ee6ca, which changes only the stress deck's start and the
+documents, took 29 min 38 s and 154 CPU minutes, with the same figures but for
+the stress rows. One settling run at tt took 62 CPU seconds near the first run
+and 75 after the second, so the machine ran about 20% slower. The second figure
+is over the 150 CPU minutes that case 17 of the design review allows the drawn
+row. The 8 pedestal samples and the pipeline at five corners with its fault
+take about two thirds of the time, and every whole-channel run spends about 20
+s in ngspice's dynamic gmin stepping, which none of our trials of options and
+nodesets avoided. No saving was found in the decks that keeps every corner,
+sample and row and the reads' accuracy. Of the slower run's wall time, signoff
+spent 1297 s on the channel's rows, 434 s on the crossed-pointer fault, which
+reruns the pipeline at tt, and 58 s on the whole cell_row configuration with
+its fault.
 
 ## Getting started
 
@@ -132,14 +142,15 @@ simulate that netlist through signoff's `extracted` key.
 | each storage node | 17.80 fF, the same within 0.001 fF in all 16 cells (16.0 fF to vss, 0.73 fF to vdda, 0.34 fF to wbus, 0.33 fF to rbus, 0.05 to 0.13 fF to each of its own switch lines) |
 | wbus to rbus | none that Magic reports |
 
-These come from `make layout` on commit c5c17c8. The row's own coupling
-row holds the charge that a 1 V wbus step puts onto rbus during a read, which
-reaches rbus mainly through the read cell's 0.34 fF to wbus: 0.61 to 0.64 mV of
-written level against 1 mV, a tenth of the pattern row's 10 mV. With the
-shield left floating (the planted fault) it is about 23 mV. Magic also counts
-about 10 fF from each storage gate's area to the substrate, which the gate's
-model holds as well, so the extracted read gain may read about 1.5% high. It
-is common to all cells and drops out after calibration.
+These come from `make layout` on commit 87ee6ca. The row's own coupling row
+holds the charge that a 1 V wbus step puts onto rbus during a read, which
+reaches rbus mainly through the read cell's 0.34 fF to wbus. It gave 0.61 to
+0.64 mV of written level in the run above, against 1 mV, a tenth of the
+pattern row's 10 mV. With the shield left floating (the planted fault) the
+same run gave 22.4 to 23.3 mV. We have not checked how much of each storage
+node's 16.0 fF to vss Magic takes from under the storage gate, where the
+gate's model already holds the capacitance. At most about 10 fF would be
+counted twice, which would raise the read gain by under 2% in every cell alike.
 
 ## Corner crossings
 
@@ -168,10 +179,11 @@ the four corners, and it sits outside `signoff/`, so CI does not run it.
 | pipeline (channel) | worst error / INL | 1.386 mV / 0.094% | 0.486 mV / 0.033% | not run | not run | 10 mV / 0.5% |
 
 Every row was met. The switch-edge gap comes closest, at 1.025 ns with fast
-passives, because the bcs rppd shortens the RC that delays the pMOS gate. Eight
-fixed-seed samples at that crossing gave 1.017 to 1.048 ns. A 10% longer
-resistor would lift it to 1.10 ns but slows the shifter's turn-off at ss_cold
-from 1.88 to 1.97 ns, so it was left as drawn.
+passives, because the bcs rppd shortens the RC that delays the pMOS gate. In
+one more run of the same schematic, eight fixed-seed samples at that crossing
+gave 1.017 to 1.048 ns. A trial with a 10% longer resistor lifted the gap there
+to 1.10 ns but slowed the shifter's turn-off at ss_cold from 1.88 to 1.97 ns,
+against a 2 ns budget, so the resistor was left as it is.
 
 ## Overstress
 
@@ -182,11 +194,12 @@ junction meet their ratings with margin, and each has a row. The HV gate
 rating does not: the specification allows 3.3 V from gate to source for L of
 0.6 um (nMOS) and 0.5 um (pMOS) or more. At sf_cold a level-shifter keeper
 (sg13_hv_pmos) sees 4.20 V from gate to source and an sg13_hv_nmos sees
-4.10 V from gate to drain, and at tt (3.3 V) the same bench gives 3.89 V.
+4.10 V from gate to drain (stress bench of the same run, schematic). One
+`signoff sim` run of the bench at tt (3.3 V) on the same commit gave 3.89 V.
 Each input edge couples through the 20 um pull-downs' gate-drain overlap and
 drives the cross-coupled nodes below ground and above vdda for up to 0.5 ns.
-Only the level shifters go above 3.3 V, and every other block stays at 2.7 V
-or less. These figures are on the schematic (stress bench of the same run).
+The worst device of each HV class is in a level shifter, as the post script
+names it beside each figure. The datasheet will state this overstress.
 
 ## Mismatch
 
