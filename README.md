@@ -71,21 +71,24 @@ to 3 while later cells are being written, and they sit about 2 mV from cells 4
 to 15, so the spread row includes this. The schematic row shows no such step,
 and `doc/failures.rst` has the details.
 
-Two timed runs of `.ci/run` (`/usr/bin/time`, clean clones, empty HOME) did the
-same work. Commit c5c17c8 took 24 min 4 s of wall time and 129 CPU minutes on 8
-cores, and commit 87ee6ca, which changes only the stress deck's start and the
-documents, took 29 min 38 s and 154 CPU minutes, with the same figures but for
-the stress rows. One settling run at tt took 62 CPU seconds near the first run
-and 75 after the second, so the machine ran about 20% slower. The second figure
-is over the 150 CPU minutes that case 17 of the design review allows the drawn
-row. The 8 pedestal samples and the pipeline at five corners with its fault
-take about two thirds of the time, and every whole-channel run spends about 20
-s in ngspice's dynamic gmin stepping, which none of our trials of options and
-nodesets avoided. No saving was found in the decks that keeps every corner,
-sample and row and the reads' accuracy. Of the slower run's wall time, signoff
-spent 1297 s on the channel's rows, 434 s on the crossed-pointer fault, which
-reruns the pipeline at tt, and 58 s on the whole cell_row configuration with
-its fault.
+Three timed runs of `.ci/run` (`/usr/bin/time`, clean clones, empty HOME) did
+the same work. Commit c5c17c8 took 24 min 4 s of wall time and 129 CPU minutes
+on 8 cores. Commit 87ee6ca, which changes only the stress deck's start and the
+documents, took 29 min 38 s and 154 CPU minutes, and commit b8bd9f5, which
+changes only the documents again, took 23 min 41 s and 129.5 CPU minutes, all
+three with the same figures but for the stress rows of the first. One settling
+run at tt took 62 CPU seconds near the first run and 75 after the second, so
+the machine ran about 20% slower during the second. That run is over the 150
+CPU minutes that case 17 of the design review allows the drawn row, and the
+other two are within it. The 8 pedestal samples and the pipeline at five
+corners with its fault take about two thirds of the time, and every whole-
+channel run spends about 20 s in ngspice's dynamic gmin stepping, which none of
+our trials of options and nodesets avoided. No saving was found in the decks
+that keeps every corner, sample and row and the reads' accuracy. Of the last
+run's wall time, signoff spent 1051 s on the channel's rows, 319 s on the
+crossed-pointer fault, which reruns the pipeline at tt, and 66 s on the whole
+cell_row configuration with its fault. The figures above come from the run of
+87ee6ca, and the run of b8bd9f5 gave exactly the same tables.
 
 ## Getting started
 
