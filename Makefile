@@ -5,7 +5,7 @@ PYTHON ?= python3
 # the kit's Python, which has the klayout module (and gdstk from PyPI)
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: setup pipeline test unit signoff sim sizing layout plots crossings crossing-runs clean FORCE
+.PHONY: setup pipeline test unit signoff sim sizing layout cosim plots crossings crossing-runs clean FORCE
 
 setup:
 	@for tool in ngspice signoff $(PYTHON) $(PYTHON_EXE) patch; do \
@@ -15,7 +15,7 @@ setup:
 	@$(PYTHON_EXE) -c "import gdstk" 2>/dev/null || $(PYTHON_EXE) -m pip install -q gdstk
 	@echo "tools and kit found"
 
-pipeline:
+pipeline: cosim
 	signoff sim signoff/weirpipe.toml pipeline --corner $(CORNER)
 
 test: unit signoff
@@ -23,12 +23,12 @@ test: unit signoff
 unit:
 	$(PYTHON) -m unittest discover -s tests -t .
 
-signoff: layout
+signoff: layout cosim
 	@echo "open items (signoff/pending):"; grep -v '^#' signoff/pending | grep . ; echo
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 # one bench at one corner while designing: make sim BENCH=read_loop CORNER=ff_hot
-sim:
+sim: cosim
 	signoff sim signoff/weirpipe.toml $(BENCH) --corner $(CORNER)
 
 # each block's shortest bench at the crossings of the supply and temperature ranges
@@ -52,6 +52,13 @@ $(CROSSING_LOGS): build/crossings/%.log: FORCE
 	  grep -h -e '^row ' -e 'SIGNOFF' $@ | sed 's|^|$*: |'; exit $$status
 
 FORCE:
+
+# the sequencer as the pipeline deck's d_cosim loads it
+cosim: build/rtl/sequencer_cosim.vvp
+
+build/rtl/sequencer_cosim.vvp: rtl/sequencer.sv tb/sequencer_cosim.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -o $@ $^
 
 sizing:
 	$(PYTHON) sizing/cv_table.py

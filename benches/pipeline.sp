@@ -1,10 +1,10 @@
-weirpipe pipeline: 16 levels written in scrambled order at 40 MHz, read in address order at 10 MHz
+weirpipe pipeline: 16 levels written in scrambled order at 40 MHz, read in address order at 10 MHz by the sequencer
 .include $ROOT/benches/channel.spice
-.include $ROOT/benches/write_then_read.spice
+.include $ROOT/benches/sequencer.spice
 
 Vddl vddl 0 {vddl}
 
-* vin holds mid-scale until the first write slot; the control section sets the levels
+* vin holds mid-scale until the first write slot. The control section sets the levels.
 Vin vin_source 0 pwl(0 2.1 1 2.1)
 
 .control
