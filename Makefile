@@ -5,7 +5,7 @@ PYTHON ?= python3
 # the kit's Python, which has the klayout module (and gdstk from PyPI)
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: setup pipeline test unit signoff sim sizing layout plots crossings crossing-runs clean FORCE
+.PHONY: setup pipeline test unit signoff sim sizing layout plots crossings crossing-runs logic logic-reset clean FORCE
 
 setup:
 	@for tool in ngspice signoff $(PYTHON) $(PYTHON_EXE) patch; do \
@@ -52,6 +52,22 @@ $(CROSSING_LOGS): build/crossings/%.log: FORCE
 	  grep -h -e '^row ' -e 'SIGNOFF' $@ | sed 's|^|$*: |'; exit $$status
 
 FORCE:
+
+# sequencer benches in Icarus, built in build/logic around the channel model
+IVERILOG ?= iverilog
+VVP ?= vvp
+CHANNEL_MODEL ?= model/weirpipe.sv
+LOGIC_BUILD := build/logic
+
+logic:
+	@mkdir -p $(LOGIC_BUILD)
+	$(IVERILOG) -g2012 -o $(LOGIC_BUILD)/logic_tb.vvp tb/logic_tb.sv rtl/sequencer.sv $(CHANNEL_MODEL)
+	$(VVP) -n $(LOGIC_BUILD)/logic_tb.vvp
+
+logic-reset:
+	@mkdir -p $(LOGIC_BUILD)
+	$(IVERILOG) -g2012 -o $(LOGIC_BUILD)/reset_tb.vvp tb/reset_tb.sv rtl/sequencer.sv
+	$(VVP) -n $(LOGIC_BUILD)/reset_tb.vvp
 
 sizing:
 	$(PYTHON) sizing/cv_table.py
