@@ -5,7 +5,7 @@ PYTHON ?= python3
 # the kit's Python, which has the klayout module (and gdstk from PyPI)
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: setup pipeline test unit signoff sim sizing layout plots crossings crossing-runs logic logic-reset clean FORCE
+.PHONY: setup pipeline test unit signoff sim sizing layout plots crossings crossing-runs logic logic-reset tester-cases clean FORCE
 
 setup:
 	@for tool in ngspice signoff $(PYTHON) $(PYTHON_EXE) patch; do \
@@ -68,6 +68,12 @@ logic-reset:
 	@mkdir -p $(LOGIC_BUILD)
 	$(IVERILOG) -g2012 -o $(LOGIC_BUILD)/reset_tb.vvp tb/reset_tb.sv rtl/sequencer.sv
 	$(VVP) -n $(LOGIC_BUILD)/reset_tb.vvp
+
+# test-mode records for tests/test_tester.py, committed in tests/cases
+tester-cases:
+	@mkdir -p $(LOGIC_BUILD)
+	$(IVERILOG) -g2012 -o $(LOGIC_BUILD)/tester_cases_tb.vvp tb/tester_cases_tb.sv rtl/sequencer.sv $(CHANNEL_MODEL)
+	$(VVP) -n $(LOGIC_BUILD)/tester_cases_tb.vvp +cases=tests/cases
 
 sizing:
 	$(PYTHON) sizing/cv_table.py
