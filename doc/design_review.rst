@@ -150,8 +150,10 @@ run: the sign-off command's node renaming on the decks' ``.ic`` lines.
      - blocks pattern and INL
      - The pipeline bench will run a capture sequence: 16 writes once, reads
        in address order trailing them, never a cell written and read at once.
-     - not built yet: the sequencer and its d_cosim pipeline bench stand in
-       ``signoff/pending``
+     - row ``logic_bench``, whose bench checks on every clock that no cell is
+       written and read at once and that every capture read follows its write.
+       The pipeline bench still drives the pointers from its own deck, not
+       through the sequencer in d_cosim
    * - 15
      - The model takes its parameters from the blocks that it is compared
        with, so a fault inside them moves both sides of model_gain, and one
