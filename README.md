@@ -238,6 +238,34 @@ open for the last 5 ns. A read cycle is 100 ns: `pre` is high from 0 to 10 ns,
 `rst` from 0 to 15 ns, `rsel[k]` from 20 to 100 ns, and `out` is sampled at
 99 ns. The amplifier idles in reset between reads.
 
+## Sequencer and test mode
+
+`rtl/sequencer.sv` drives the pointers and controls from one 200 MHz clock. A
+capture writes cells 0 to 15 from vin and reads them back one write slot behind,
+with the header on hdr during the first eight writes. A test writes vtest into
+every cell, holds for `hold_count` clocks, sends the header in eight read slots
+and reads the cells under valid. The header is 111, the 4-bit pointer of the
+last cell written (15) and an error bit. A request that arrives while a
+sequence runs is refused, and it sets the error bit of the next header to leave.
+
+| Target | Bench | Prints |
+|---|---|---|
+| `make logic` | `tb/logic_tb.sv`: the sequencer drives the channel model (`model/weirpipe.sv`) in Icarus | failures, with the sequences, headers, reads and checks it counted and the fitted read gain |
+| `make logic-reset` | `tb/reset_tb.sv`: the sequencer alone, reset from unknown inputs and in the middle of sequences | unknown_outputs, with the resets and the clocks checked |
+| `make tester-cases` | `tb/tester_cases_tb.sv`: test-mode records for the extractor's tests | the records in `tests/cases/tester_*.rec` |
+
+The logic bench runs captures, tests with holds of 0, 1, 200 (toggle on) and
+4095 clocks, a second test request during a test write and during a capture
+write, and reset during a capture read and a test read. On every clock it checks
+that the pointers are one-hot or zero, that no cell is written and read at once,
+and the slot timing above. It decodes every header and fits the reads of every
+sequence against the levels written, which change from cell to cell so that a
+wrong address shows. The planted fault `test_header_lsb_first` sends the test
+header in the wrong bit order and must raise the bench's failures above 0.
+
+On the tester, `measure/tester.py` takes two test-mode records at different
+holds and gives each cell's pedestal and droop. Its docstring defines the record.
+
 ## How it works
 
 **Storage cell.** The cell stores on the gate of a 10 x 10 um sg13_hv_nmos,
@@ -305,11 +333,13 @@ These ran outside CI, once, on the schematic before the row was drawn.
 | layout/ | the gdstk drawing of cell_row, the junction fix of its extraction, the script that renders it |
 | sizing/ | the scripts that make the gm/ID, delay and C-V tables, and the tables as CSV |
 | benches/ | ngspice decks (`.sp`), their includes (`.spice`) and post scripts, listed in `benches/README.md` |
-| measure/ | the fits that the sizing and post scripts share |
+| measure/ | the fits that the sizing and post scripts share, and the tester's pedestal and droop extractor |
+| rtl/ | the test-mode and capture sequencer |
+| tb/ | the sequencer's Icarus benches and the generator of the tester's test records |
 | signoff/ | the channel and cell_row configurations, the copy of the locked limits and the pending list |
 | crossings/ | the configuration for the corner crossings, which CI does not run |
 | doc/ | design review, design failures and the picture of the row |
 | tests/ | unit tests, own test inputs in tests/cases/ and planted-fault patches in tests/faults/ |
 
-The real-number model, the test-mode sequencer with its flow and the datasheet
-are not built yet, and `signoff/pending` lists them.
+The real-number model, the sequencer's flow and the datasheet are not built
+yet, and `signoff/pending` lists them with the rows that wait for the model.
