@@ -83,9 +83,6 @@ module logic_tb;
   real   expected [16];
   real   samples [16];
   real   read_gain = 0.0;
-  int    last_header_pointer = -1;
-  logic  last_header_error = 1'b0;
-  int    completed = 0;
   logic  header_seen = 1'b0;
 
   task automatic decode_header(input longint first, input int slot_clocks, input int sample_clock);
@@ -102,8 +99,6 @@ module logic_tb;
     expect_true(bits[7:5] === 3'b111, $sformatf("header starts %b, not 111", bits[7:5]));
     expect_true(bits[4:1] === 4'd15, $sformatf("header pointer is %0d, not 15", bits[4:1]));
     expect_true(bits[0] === expect_error, $sformatf("header error bit is %b, not %b", bits[0], expect_error));
-    last_header_pointer = bits[4:1];
-    last_header_error = bits[0];
     header_seen = 1'b1;
     headers++;
   endtask
@@ -343,7 +338,6 @@ module logic_tb;
         expect_true(header_seen, "a sequence with no header");
         check_reads;
         sequences++;
-        completed++;
         in_sequence = 1'b0;
       end
     end
@@ -408,24 +402,24 @@ module logic_tb;
     wait_clocks(4);
   endtask
 
-  task automatic expect_sequence_done(input int completed_before, input string what);
-    expect_true(completed == completed_before + 1, $sformatf("%s did not complete one sequence", what));
+  task automatic expect_sequence_done(input int sequences_before, input string what);
+    expect_true(sequences == sequences_before + 1, $sformatf("%s did not complete one sequence", what));
   endtask
 
   task automatic run_capture(input logic error_bit, input string what);
-    int completed_before;
-    completed_before = completed;
+    int sequences_before;
+    sequences_before = sequences;
     mode = Capture;
     expect_error = error_bit;
     set_levels(7, sequences);
     pulse_capture;
     wait_idle(2000, what);
-    expect_sequence_done(completed_before, what);
+    expect_sequence_done(sequences_before, what);
   endtask
 
   task automatic run_test(input int hold, input logic error_bit, input string what);
-    int completed_before;
-    completed_before = completed;
+    int sequences_before;
+    sequences_before = sequences;
     mode = Test;
     expect_error = error_bit;
     expect_hold = hold;
@@ -433,7 +427,7 @@ module logic_tb;
     set_levels(5, sequences + 2);
     pulse_test;
     wait_idle(2000 + hold, what);
-    expect_sequence_done(completed_before, what);
+    expect_sequence_done(sequences_before, what);
   endtask
 
   task automatic check_reset_values(input string what);
@@ -473,8 +467,8 @@ module logic_tb;
 
     // a test request in the middle of a test write is refused and flagged in its header
     begin
-      int completed_before;
-      completed_before = completed;
+      int sequences_before;
+      sequences_before = sequences;
       mode = Test;
       expect_error = 1'b1;
       expect_hold = 3;
@@ -484,14 +478,14 @@ module logic_tb;
       wait (wsel[6] === 1'b1);
       pulse_test;
       wait_idle(3000, "test with a second test request");
-      expect_sequence_done(completed_before, "test with a second test request");
+      expect_sequence_done(sequences_before, "test with a second test request");
     end
     run_test(2, 1'b0, "test after a refused request");
 
     // the same during a capture write: the capture runs on and the next header is flagged
     begin
-      int completed_before;
-      completed_before = completed;
+      int sequences_before;
+      sequences_before = sequences;
       mode = Capture;
       expect_error = 1'b0;
       set_levels(11, 4);
@@ -499,7 +493,7 @@ module logic_tb;
       wait (wsel[9] === 1'b1);
       pulse_test;
       wait_idle(2000, "capture with a test request");
-      expect_sequence_done(completed_before, "capture with a test request");
+      expect_sequence_done(sequences_before, "capture with a test request");
       wait_clocks(20);
       expect_true(busy === 1'b0 && tsel === 1'b0, "a refused test request started a sequence");
     end
