@@ -152,8 +152,9 @@ class BadRecords(unittest.TestCase):
         self.assertRefused(record_text([1.65] * 16, header=(1, 1, 1, 1, 1, 1, 1, 1)), "error bit")
 
     def test_garbled_number(self):
-        text = self.good.read_text().replace("1.65", "1.6x5", 1)
-        self.assertRefused(text, "not a number")
+        lines = self.lines()
+        lines[-1] = lines[-1].rsplit(" ", 1)[0] + " 1.6x5"
+        self.assertRefused("\n".join(lines), "not a number")
 
     def test_garbled_line(self):
         lines = self.lines()
