@@ -254,6 +254,12 @@ sequence runs is refused, and it sets the error bit of the next header to leave.
 | `make logic-reset` | `tb/reset_tb.sv`: the sequencer alone, reset from unknown inputs and in the middle of sequences | unknown_outputs, with the resets and the clocks checked |
 | `make tester-cases` | `tb/tester_cases_tb.sv`: test-mode records for the extractor's tests | the records in `tests/cases/tester_*.rec` |
 
+Both benches that run the model take its parameters from
+`tb/model_params_tt.svh`, a copy of what the model bench writes at tt, so they
+need no transistor run. `make logic-params` refreshes the copy from
+`build/model/tt` after `signoff sim signoff/weirpipe.toml model --corner tt`,
+and `make tester-cases` then remakes the records.
+
 The logic bench runs captures, tests with holds of 0, 1, 200 (toggle on) and
 4095 clocks, a second test request during a test write and during a capture
 write, and reset during a capture read and a test read. On every clock it checks
