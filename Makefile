@@ -5,7 +5,8 @@ PYTHON ?= python3
 # the kit's Python, which has the klayout module (and gdstk from PyPI)
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: setup pipeline test unit signoff sim sizing layout plots crossings crossing-runs clean FORCE
+.PHONY: setup pipeline test unit signoff sim sizing layout plots crossings crossing-runs model-bench model-linearity \
+        model-pedestal-map model-plot clean FORCE
 
 setup:
 	@for tool in ngspice signoff $(PYTHON) $(PYTHON_EXE) patch; do \
@@ -67,6 +68,20 @@ layout:
 
 plots: layout
 	KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/plot_row.py
+
+# model records: each corner's parameters come from a model bench run at that corner
+# make model-bench CORNER=ff_hot, then make model-linearity model-pedestal-map model-plot
+model-bench: layout
+	signoff sim signoff/weirpipe.toml model --corner $(CORNER) -j 1 --out build/sim-model-$(CORNER)
+
+model-linearity:
+	$(PYTHON) model/records.py linearity
+
+model-pedestal-map:
+	$(PYTHON) model/records.py pedestal-map
+
+model-plot: model-pedestal-map
+	$(PYTHON) model/plot_pedestal.py $(CORNER)
 
 clean:
 	rm -rf build

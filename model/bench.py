@@ -87,7 +87,7 @@ def main():
               "amplifier": parameters.amplifier(logs["amplifier"])}
 
     # parameters, here and where the long records look for them
-    source = f"storage, hold, driver and amplifier decks on the extracted cell_row at {corner}"
+    source = "blocks on the extracted cell_row"
     text = parameters.include(values, corner, source)
     params = folder / "weirpipe_params.svh"
     params.write_text(text)
