@@ -132,13 +132,15 @@ def amplifier(text):
         raise MeasureError("amplifier: one rest line is needed")
     aout_rest_v, rbus_rest_v = rest[0]
 
+    # The read rings a little at the cold corners, so the time constant is taken from the share of
+    # the full-scale step left 5 ns after the charge has arrived, not from two points of the tail.
     settle = rows(text, "amp_settle", 3)
     if len(settle) != 1:
         raise MeasureError("amplifier: one settle line is needed")
-    first_uv, second_uv, _ = settle[0]
-    if first_uv == 0 or second_uv == 0 or first_uv / second_uv <= 1:
-        raise MeasureError("amplifier: aout did not settle between the two points")
-    tau_ns = SETTLE_GAP_NS / math.log(first_uv / second_uv)
+    left_uv, step_uv = abs(settle[0][0]), abs(loaded[-1][3])
+    if left_uv == 0 or left_uv >= step_uv:
+        raise MeasureError("amplifier: aout had not moved toward its final value 5 ns after the charge")
+    tau_ns = SETTLE_GAP_NS / math.log(step_uv / left_uv)
 
     reference_v = VREF_V
     swing = [row[1] - reference_v for row in reads]

@@ -1,8 +1,8 @@
 // weirpipe channel, real-number model
 //
 // A write copies the selected input, through the write driver's offset and its residue at the
-// end of the window, onto the cell_index, and the switch's pedestal is added as the switch opens. A
-// held cell_index droops by its own leakage over its own capacitance. A read moves the charge between
+// end of the window, onto the cell, and the switch's pedestal is added as the switch opens. A
+// held cell droops by its own leakage over its own capacitance. A read moves the charge between
 // the held level and the virtual ground onto Cf, the amplifier settles exponentially, and the
 // follower's fitted transfer drives out. Every parameter comes from the include below, which the
 // model bench writes from block simulations at one corner.
@@ -115,7 +115,7 @@ module weirpipe_model (
     aout_change_ns = $realtime;
   endtask
 
-  // start: every cell_index at vref, the amplifier in reset
+  // start: every cell at vref, the amplifier in reset
   initial begin
     for (int cell_index = 0; cell_index < 16; cell_index++) begin
       cell_held_v[cell_index] = 1.6;
@@ -139,9 +139,9 @@ module weirpipe_model (
 
   always @(wsel or rsel) begin
     if ((wsel & rsel) != '0)
-      $error("weirpipe_model: cell_index %0d written and read at once (wsel %h, rsel %h)", $clog2(wsel & rsel), wsel, rsel);
+      $error("weirpipe_model: cell %0d written and read at once (wsel %h, rsel %h)", $clog2(wsel & rsel), wsel, rsel);
 
-    // write switches opening: the cell_index keeps wbus plus its pedestal
+    // write switches opening: the cell keeps wbus plus its pedestal
     for (int cell_index = 0; cell_index < 16; cell_index++)
       if (wsel_last[cell_index] && !wsel[cell_index]) begin
         cell_held_v[cell_index] = wbus_v($realtime);
@@ -149,7 +149,7 @@ module weirpipe_model (
         cell_since_ns[cell_index] = $realtime;
       end
 
-    // read switches closing: the cell_index empties to the virtual ground
+    // read switches closing: the cell empties to the virtual ground
     for (int cell_index = 0; cell_index < 16; cell_index++)
       if (!rsel_last[cell_index] && rsel[cell_index]) begin
         if (!pre && !rst) begin
@@ -175,7 +175,7 @@ module weirpipe_model (
   always @(negedge rst)
     move_aout(vref + AOUT_RESET_OFFSET_V);
 
-  // A cell_index read while the bus is held goes to vref and leaves Cf alone.
+  // A cell read while the bus is held goes to vref and leaves Cf alone.
   always @(posedge pre or posedge rst)
     for (int cell_index = 0; cell_index < 16; cell_index++)
       if (rsel[cell_index]) begin

@@ -39,8 +39,8 @@ def amp_log(cf=650e-15, gains=(1e4, 1e4, 1e4, 1e4), tau_ns=1.0, follower=(2.4, 0
         swing = aout - 1.6
         out = follower[0] + follower[1] * swing + follower[2] * swing ** 2
         lines.append(f"amp_read {140 * cycle} {aout:.9f} {out:.9f} {aout_step * 1e6:.9f} {rbus_step * 1e6:.9f}")
-    first = 1000.0
-    lines.append(f"amp_settle {first} {first * math.exp(-5 / tau_ns):.9f} 0.1")
+    full_uv = 1e6 * 560e-15 / (cf * (1 + 1 / gains[-1]))
+    lines.append(f"amp_settle {full_uv * math.exp(-5 / tau_ns):.9f} -100 0.1")
     return "\n".join(lines)
 
 
@@ -91,6 +91,7 @@ class Amplifier(unittest.TestCase):
         text = amp_log()
         for broken in (text.replace("amp_rest 1.631 1.6003\n", ""),
                        text.replace("amp_settle", "amp_settled"),
+                       text.replace(text.splitlines()[-1], "amp_settle 0 0 0"),
                        text.replace("amp_read 560", "amp_read 560 x"),
                        "\n".join(text.splitlines()[:-2] + text.splitlines()[-1:])):
             with self.assertRaises(MeasureError):
