@@ -91,6 +91,9 @@ def storage_deck():
 def hold_deck():
     """Each cell's droop over a 2 us hold at 2.6 V and at 1.6 V, rbus at vref through the precharge.
 
+    wbus rests at mid-scale (2.1 V) during each hold, as vin does between writes in the benches,
+    so the open write switch leaks as it will in use.
+
     The cells are read from the waveform linearized on a 10 ns grid, because meas rounds to seven
     digits, which is 1 uV on a 2.6 V node.
     """
@@ -99,7 +102,8 @@ def hold_deck():
            (second, 0), (second + 0.2e-9, "{vdd}"), (second + 15e-9, "{vdd}"), (second + 15.2e-9, 0)]
     wswb = [(0, "{vdd}"), (5e-9, "{vdd}"), (5.2e-9, 0), (21.2e-9, 0), (21.4e-9, "{vdd}"),
             (second, "{vdd}"), (second + 0.2e-9, 0), (second + 16.2e-9, 0), (second + 16.4e-9, "{vdd}")]
-    wbus = [(0, 2.6), (second - 10e-9, 2.6), (second - 9e-9, 1.6)]
+    wbus = [(0, 2.6), (24e-9, 2.6), (25e-9, 2.1), (second - 10e-9, 2.1), (second - 9e-9, 1.6),
+            (second + 19e-9, 1.6), (second + 20e-9, 2.1)]
     lines = {"wsw": [f"wsw{cell}" for cell in range(CELLS)], "wswb": [f"wswb{cell}" for cell in range(CELLS)],
              "rsw": ["0"] * CELLS, "rswb": ["vdda"] * CELLS}
     grid_s = 10e-9
