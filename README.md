@@ -26,8 +26,8 @@ holds it, and the last column says where a bench uses a schematic storage cell
 instead. The other blocks are schematics with junction areas, and the shifter
 row carries estimated wire loads for the switch lines that run on to the seven
 other channels. `signoff run signoff/cell_row.toml` ends SIGNOFF PASS, and
-`signoff run signoff/weirpipe.toml` ends SIGNOFF OPEN, because the model, the
-sequencer and its flow are not built yet.
+`signoff run signoff/weirpipe.toml` ends SIGNOFF OPEN, because the
+sequencer, its flow and the datasheet are not built yet.
 
 | Row | Limit | Best | Worst | Where | Storage row |
 |---|---|---|---|---|---|
@@ -53,7 +53,7 @@ sequencer and its flow are not built yet.
 | stress: junctions | 12 V | 4.15 V | 4.20 V | sf_cold | schematic |
 | coupling (cell_row): 1 V wbus step during a read | 1 mV | 0.610 mV | 0.635 mV | ss_cold | extracted |
 | read_noise, stretch (.noise estimate) | 350 uV rms at tt |  | 397 uV rms, missed | tt | extracted |
-| model_gain | 1% |  | not built yet |  |  |
+| model_gain and model_read_gain_window | 1%, 1.02 V/V |  | not in that run, see Real-number model |  |  |
 | sequencer bench, reset test, routed slack and violations | 0 failures, no negative slack |  | not built yet |  |  |
 
 Droop, kickback and the pedestal spread are differences of two reads of a few
@@ -297,6 +297,112 @@ These ran outside CI, once, on the schematic before the row was drawn.
 | Switch-edge gap with 4 to 6 mismatch seeds at ss_cold, sf_cold and ff_hot | gap moved by about 15 ps; lowest 1.107 ns (sf_cold) |
 | Pipeline at tt, simulator settings | reltol 1e-4 with KLU: worst error 0.940 mV, INL 0.0623%, 18.2 CPU minutes. The benches' reltol 1e-3, trtol 10 and KLU: 0.934 mV, 0.0618%, every read within 20 uV, 7.7 CPU minutes. Trapezoidal integration was 25% faster again but moved reads by up to 0.62 mV, so it is not used |
 
+## Real-number model
+
+`model/weirpipe.sv` is the channel as a real-number SystemVerilog model
+(`weirpipe_model`, Icarus 13 with `-g2012`). A write copies vin or vtest,
+through the write driver's offset and its residue at the end of the 20 ns
+window, onto the cell, and adds the cell's pedestal as the write switch opens.
+A held cell droops by its own leakage over its own capacitance. A read moves
+the charge between the held level and the virtual ground onto Cf, through the
+amplifier's finite gain, settles with one time constant, and the follower's
+quadratic transfer drives `out`. Writing and reading one cell at once is
+reported with `$error`. The ports are those of the SPICE channel, with the
+pointers as vectors.
+
+The parameters sit in an include, `weirpipe_params.svh`, which the model bench
+writes at each corner. A copy made by the bench at tt is committed as
+`model/weirpipe_params.svh`, so `iverilog -g2012 -I model model/weirpipe.sv`
+compiles without a run. Another file is picked with
+`-DWEIRPIPE_PARAMS='"path/weirpipe_params.svh"'`.
+
+| Block run (ngspice, extracted cell_row) | Gives the model |
+|---|---|
+| storage: 13 levels from 1.5 to 2.7 V written from an ideal wbus and read into a source that holds rbus at 1.6 V, cell 0 at every level and all 16 cells at 1.6 and 2.6 V | C(V) between levels from the read charge, each cell's scale, read-switch charge and pedestal |
+| hold: every cell held 2 us at 2.6 V and at 1.6 V | each cell's leakage at both levels |
+| driver: bias, mux and driver into wbus with cell 0 connected, steps of +0.5, -1.0 and +1.0 V | offset at 1.6, 2.1 and 2.6 V, signed residue 20 ns after a step |
+| amplifier: bias, charge amplifier and follower with the row's rbus as load, 0 to 560 fC put onto rbus | Cf, open-loop gain, reset and input offsets, time constant, follower transfer |
+
+The C(V) comes from the read charge rather than a small-signal run, because
+the write switch's channel, which a small-signal run from wbus counts, is not
+on the node during a read. The same bench then runs the model under Icarus and
+a 380 ns whole-channel transient on transistors (levels 2.5, 1.7 and 2.1 V
+written into cells 0 to 2 and read at 10 MHz) and compares the two read gains.
+
+| Corner | Model read gain (V/V) | Transistors (V/V) | gain_error_pct | Cf (fF) | CPU s |
+|---|---|---|---|---|---|
+| tt | 0.83764 | 0.83778 | 0.0162 | 652.3 | 117 |
+| ss_cold | 0.75008 | 0.74980 | 0.0374 | 717.0 | 150 |
+| ff_hot | 0.94689 | 0.94708 | 0.0197 | 587.5 | 111 |
+| sf_cold | 0.83358 | 0.83378 | 0.0231 | 652.1 | 131 |
+| fs_hot | 0.84270 | 0.84230 | 0.0477 | 652.4 | 114 |
+
+Each row is one `signoff sim signoff/weirpipe.toml model --corner CORNER -j 1`
+on the extracted row, tt and ff_hot on commit 1c39d0d, sf_cold on 06db3e8,
+fs_hot on 4a71dc1 and ss_cold on 2ff98bf. The earlier commits took the read
+time constant from two points of the tail and held the cells with wbus at the
+written level. Both change settling and droop only, and tt and ff_hot gave the
+same read gains on every commit. CPU seconds are
+user time from `/usr/bin/time`, with other simulations sharing the machine,
+and the whole-channel transient is about 80 of them.
+
+### The read-gain window
+
+A full-scale read must keep `out` at or above 1.3 V. With the follower's
+transfer and the reset level from the model bench, `out` at a 1.6 V level is
+2.322 V at ff_hot, the lowest of the five corners, so the gain may be at most
+1.022 V/V there. The cascoded sinks under aout need 0.5 V, which allows 1.11
+V/V at ss_cold. The row `model_read_gain_window` holds the model's read gain to
+1.02 V/V at every corner. Nothing in the output range sets a lower edge.
+
+The planted fault `shrunk_feedback_cap` draws Cf 18 x 18 um instead of 20.8 x
+20.8 um. model_gain cannot catch it, because the model takes Cf from the
+amplifier's own block run and follows the transistors. In one model bench run at ff_hot on a
+copy of commit 4a71dc1 with the patch applied, Cf came out at 440 fF, the model
+read 1.2629 V/V against the transistors' 1.2633 V/V (gain_error_pct 0.032),
+and the window row failed at 1.263 against 1.02. Only ff_hot was run by hand,
+and signoff reruns the row at every corner.
+
+### Long records
+
+`make model-linearity` writes 201 levels from 1.6 to 2.6 V into the cells in
+turn and reads each back, at every corner whose parameters a model bench run
+left in `build/model/`, and prints the INL from a best-fit line
+(`build/model/linearity.csv`). `make model-pedestal-map` writes 2.6 V into
+each cell and reads it after holds of 0.1 to 10 us
+(`build/model/pedestal_map.csv`), and `make model-plot` renders one corner into
+`doc/model_pedestal_map.png`. `make model-bench CORNER=ff_hot` makes the
+parameters of one corner.
+
+| Corner | Read gain (V/V) | INL | Worst error from the line |
+|---|---|---|---|
+| tt | -0.83765 | 0.0132% | 0.132 mV |
+| ss_cold | -0.75009 | 0.0152% | 0.152 mV |
+| ff_hot | -0.94688 | 0.0298% | 0.298 mV |
+| sf_cold | -0.83359 | 0.0249% | 0.249 mV |
+| fs_hot | -0.84269 | 0.0409% | 0.409 mV |
+
+These come from `make model-linearity` on commit 1c39d0d, model only, with the
+parameters of the bench runs in the table above.
+
+The model's INL is lower than the pipeline bench's 0.056 to 0.071% on
+transistors, because the model leaves out the write-bus coupling onto reads
+and the switch lines' kickback, and its C(V) is sampled every 0.1 V.
+
+![model pedestal map](doc/model_pedestal_map.png)
+
+The picture comes from `make model-plot CORNER=ff_hot` on commit 1c39d0d,
+model only, with the parameters of the ff_hot bench run above. The pedestal is
+the held level after the write minus vin, 10.28 mV at 2.6 V in every cell
+(10.03 mV at tt), because the extracted cells are alike and the run has no
+mismatch. The pMOS half of the write switch opens last and gives up its
+channel charge to the cell, so the pedestal grows from -1.9 mV at 1.6 V to
+10.4 mV at 2.6 V at ff_hot, and the model carries that slope into the read
+gain. The droop is 0.0011 mV after 10 us at ff_hot, from the leakage of the
+hold run. The droop bench on transistors gave 0.0205 mV after 4 us, so the
+model's leakage, taken with no switch line moving, leaves out most of what the
+channel shows there.
+
 ## Project layout
 
 | Folder | Holds |
@@ -308,8 +414,9 @@ These ran outside CI, once, on the schematic before the row was drawn.
 | measure/ | the fits that the sizing and post scripts share |
 | signoff/ | the channel and cell_row configurations, the copy of the locked limits and the pending list |
 | crossings/ | the configuration for the corner crossings, which CI does not run |
-| doc/ | design review, design failures and the picture of the row |
+| model/ | the real-number model, its parameter extraction (the model bench) and its long records |
+| doc/ | design review, design failures, the picture of the row and the model's pedestal map |
 | tests/ | unit tests, own test inputs in tests/cases/ and planted-fault patches in tests/faults/ |
 
-The real-number model, the test-mode sequencer with its flow and the datasheet
-are not built yet, and `signoff/pending` lists them.
+The test-mode sequencer with its flow and the datasheet are not built yet, and
+`signoff/pending` lists them.
