@@ -9,11 +9,12 @@ PYTHON_EXE ?= /opt/eda/bin/python3
         model-pedestal-map model-plot clean FORCE
 
 setup:
-	@for tool in ngspice signoff $(PYTHON) $(PYTHON_EXE) patch; do \
+	@for tool in ngspice signoff $(PYTHON) $(PYTHON_EXE) patch iverilog vvp; do \
 	  command -v $$tool >/dev/null || { echo "missing: $$tool"; exit 1; }; done
 	@test -d "$$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice" || { echo "PDK_ROOT has no ihp-sg13g2"; exit 1; }
 	@$(PYTHON_EXE) -c "import klayout.db" || { echo "$(PYTHON_EXE) has no klayout module"; exit 1; }
 	@$(PYTHON_EXE) -c "import gdstk" 2>/dev/null || $(PYTHON_EXE) -m pip install -q gdstk
+	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install -q matplotlib
 	@echo "tools and kit found"
 
 pipeline:

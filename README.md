@@ -95,7 +95,8 @@ cell_row configuration with its fault. The figures above come from the run of
 The project needs `signoff`, the sign-off command installed on the design
 machine, together with ngspice 45 with OSDI, Magic and Netgen, KLayout, the
 IHP SG13G2 kit under `$PDK_ROOT` with its Python (`$PYTHON_EXE`, which has the
-klayout module), Python 3.11 or newer, make and patch. Only a run whose last
+klayout module), Python 3.11 or newer, Icarus Verilog 13, make and patch.
+`make setup` installs matplotlib, which only `make model-plot` uses. Only a run whose last
 line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything still
 failing is on the pending list (`signoff/pending`), which `make test` prints
 first.
