@@ -3,6 +3,7 @@
 a short whole-channel run give the read gain. Run by signoff as the command of bench model."""
 
 import json
+import math
 import os
 import re
 import subprocess
@@ -106,7 +107,7 @@ def main():
         "model_read_gain": abs(model_gain),
         "transistor_read_gain": abs(transistor_gain),
         "feedback_cap_ff": amplifier["feedback_cap_f"] * 1e15,
-        "amp_gain_db": 20 * __import__("math").log10(amplifier["gain"]),
+        "amp_gain_db": 20 * math.log10(amplifier["gain"]),
         "read_tau_ns": amplifier["tau_ns"],
         "aout_reset_offset_mv": amplifier["aout_reset_offset_v"] * 1e3,
         "follower_gain": amplifier["follower"][1],
