@@ -6,7 +6,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 
 .PHONY: setup pipeline test unit signoff sim sizing layout cosim plots crossings crossing-runs logic logic-reset \
-        tester-cases logic-params clean FORCE
+        tester-cases logic-params model-bench model-linearity model-pedestal-map model-plot clean FORCE
 
 setup:
 	@for tool in ngspice signoff $(PYTHON) $(PYTHON_EXE) patch iverilog vvp; do \
@@ -14,6 +14,7 @@ setup:
 	@test -d "$$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice" || { echo "PDK_ROOT has no ihp-sg13g2"; exit 1; }
 	@$(PYTHON_EXE) -c "import klayout.db" || { echo "$(PYTHON_EXE) has no klayout module"; exit 1; }
 	@$(PYTHON_EXE) -c "import gdstk" 2>/dev/null || $(PYTHON_EXE) -m pip install -q gdstk
+	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install -q matplotlib
 	@echo "tools and kit found"
 
 pipeline: cosim
@@ -108,6 +109,20 @@ layout:
 
 plots: layout
 	KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/plot_row.py
+
+# model records: each corner's parameters come from a model bench run at that corner
+# make model-bench CORNER=ff_hot, then make model-linearity model-pedestal-map model-plot
+model-bench: layout
+	signoff sim signoff/weirpipe.toml model --corner $(CORNER) -j 1 --out build/sim-model-$(CORNER)
+
+model-linearity:
+	$(PYTHON) model/records.py linearity
+
+model-pedestal-map:
+	$(PYTHON) model/records.py pedestal-map
+
+model-plot: model-pedestal-map
+	$(PYTHON) model/plot_pedestal.py $(CORNER)
 
 clean:
 	rm -rf build
