@@ -6,7 +6,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 
 .PHONY: setup pipeline test unit signoff sim sizing layout cosim plots crossings crossing-runs logic logic-reset \
-        tester-cases logic-params model-bench model-linearity model-pedestal-map model-plot clean FORCE
+        tester-cases model-bench model-linearity model-pedestal-map model-plot clean FORCE
 
 setup:
 	@for tool in ngspice signoff $(PYTHON) $(PYTHON_EXE) patch iverilog vvp; do \
@@ -68,10 +68,9 @@ VVP ?= vvp
 CHANNEL_MODEL ?= model/weirpipe.sv
 LOGIC_BUILD := build/logic
 
-# The logic benches take the model's parameters from a committed copy of the model bench's
-# output at tt, so they need no transistor run and give the same records on every machine.
-# make logic-params refreshes the copy after signoff sim signoff/weirpipe.toml model --corner tt.
-MODEL_PARAMS ?= tb/model_params_tt.svh
+# The logic benches take the model's committed parameters at tt (model/weirpipe_params.svh), so
+# they need no transistor run and give the same records on every machine.
+MODEL_PARAMS ?= model/weirpipe_params.svh
 LOGIC_MODEL := -DWEIRPIPE_PARAMS=\"$(CURDIR)/$(MODEL_PARAMS)\" $(CHANNEL_MODEL)
 
 logic:
@@ -89,11 +88,6 @@ tester-cases:
 	@mkdir -p $(LOGIC_BUILD)
 	$(IVERILOG) -g2012 -o $(LOGIC_BUILD)/tester_cases_tb.vvp tb/tester_cases_tb.sv rtl/sequencer.sv $(LOGIC_MODEL)
 	$(VVP) -n $(LOGIC_BUILD)/tester_cases_tb.vvp +cases=tests/cases +params=$(MODEL_PARAMS)
-
-logic-params:
-	@test -f build/model/tt/weirpipe_params.svh || { echo "run the model bench at tt first"; exit 1; }
-	{ echo "// generated: make logic-params copies build/model/tt/weirpipe_params.svh for the logic benches"; \
-	  cat build/model/tt/weirpipe_params.svh; } > $(MODEL_PARAMS)
 
 sizing:
 	$(PYTHON) sizing/cv_table.py
