@@ -5,7 +5,7 @@ PYTHON ?= python3
 # the kit's Python, which has the klayout module (and gdstk from PyPI)
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: setup pipeline test unit signoff sim sizing layout plots crossings crossing-runs clean FORCE
+.PHONY: setup pipeline test unit signoff sim sizing layout plots crossings crossing-runs flow clean FORCE
 
 setup:
 	@for tool in ngspice signoff $(PYTHON) $(PYTHON_EXE) patch; do \
@@ -67,6 +67,10 @@ layout:
 
 plots: layout
 	KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/plot_row.py
+
+# the sequencer through the stock OpenROAD flow into build/flow, then its slack and route violations
+flow:
+	flow/flow.sh
 
 clean:
 	rm -rf build
