@@ -5,7 +5,7 @@ PYTHON ?= python3
 # the kit's Python, which has the klayout module (and gdstk from PyPI)
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: setup pipeline test unit signoff sim sizing layout plots crossings crossing-runs flow clean FORCE
+.PHONY: setup pipeline test unit signoff sim sizing layout plots crossings crossing-runs flow flow-plot clean FORCE
 
 setup:
 	@for tool in ngspice signoff $(PYTHON) $(PYTHON_EXE) patch; do \
@@ -71,6 +71,10 @@ plots: layout
 # the sequencer through the stock OpenROAD flow into build/flow, then its slack and route violations
 flow:
 	flow/flow.sh
+
+# the routed sequencer from the last make flow, rendered to doc/sequencer.png
+flow-plot:
+	KLAYOUT_HOME=build/klayout KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r flow/plot.py
 
 clean:
 	rm -rf build

@@ -95,15 +95,17 @@ cell_row configuration with its fault. The figures above come from the run of
 The project needs `signoff`, the sign-off command installed on the design
 machine, together with ngspice 45 with OSDI, Magic and Netgen, KLayout, the
 IHP SG13G2 kit under `$PDK_ROOT` with its Python (`$PYTHON_EXE`, which has the
-klayout module), Python 3.11 or newer, make and patch. Only a run whose last
-line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything still
-failing is on the pending list (`signoff/pending`), which `make test` prints
-first.
+klayout module), Python 3.11 or newer, make and patch. The sequencer's flow
+also needs OpenROAD-flow-scripts with OpenROAD and Yosys under `$FLOW_HOME`
+(`/opt/orfs/flow` when it is unset). Only a run whose last line reads SIGNOFF
+PASS is signed off. SIGNOFF OPEN means that everything still failing is on the
+pending list (`signoff/pending`), which `make test` prints first.
 
 ```
 make setup       # checks the tools and the kit, installs gdstk into the kit's Python
 make pipeline    # the pattern test at tt: worst error and INL
 make test        # unit tests, the drawn row, then signoff run on every configuration
+make flow        # the sequencer through the OpenROAD flow: slack and route violations
 ```
 
 `make sim BENCH=settling CORNER=ff_hot` runs one bench at one corner,
@@ -154,6 +156,55 @@ same run gave 22.4 to 23.3 mV. We have not checked how much of each storage
 node's 16.0 fF to vss Magic takes from under the storage gate, where the
 gate's model already holds the capacitance. At most about 10 fF would be
 counted twice, which would raise the read gain by under 2% in every cell alike.
+
+## The sequencer's layout
+
+`make flow` takes `rtl/sequencer.sv` through the stock OpenROAD flow scripts
+(`$FLOW_HOME`, platform ihp-sg13g2, cells sg13g2_stdcell) with
+`flow/flow.sh`. Our design configuration is `flow/config.mk` and our
+constraints are `flow/sequencer.sdc`. Every run starts afresh in
+`build/flow`, on two threads unless NUM_CORES says otherwise, and the tools
+get a scratch HOME. The signoff bench `flow` runs the same script, and
+`flow/reports.py` then reads the routed design's own reports. It prints the
+worst setup and hold slack over both corners and the detailed-route violation
+count, and it fails when a report, a corner or a number is missing.
+
+![sequencer](doc/sequencer.png)
+
+Each OpenROAD session loads the slow (1.08 V, 125 C) and the fast (1.32 V,
+-40 C) Liberty corners, so every repair sees both. The final step extracts the
+routed design with OpenRCX and writes the worst path of each path group at
+each corner to `6_corner_slack.rpt`.
+
+| Constraint | Value |
+|---|---|
+| clk | 5 ns (200 MHz), uncertainty 0.10 ns for setup and 0.05 ns for hold |
+| derate | 0.95 early and 1.05 late, on every cell and net delay |
+| capture, test, toggle, hold_count | 1.5 ns late and 0.1 ns early, driven by sg13g2_buf_4 |
+| wsel, rsel, pre, rst, tsel | 1.5 ns late and 0 ns early, 150 fF each for a level shifter's input and its line |
+| hdr, valid, busy | 1.5 ns late and 0 ns early, 20 fF each |
+| reset_n | at most 5 ns to the reset synchroniser, no hold or removal check |
+
+Port delays count from the registers' mean clock arrival (signoff's
+`at_mean_arrival`), because the logic on either side of the ports sits on the
+same clock tree. The flow therefore skips its own repair after clock tree
+synthesis, and `flow/post_cts.tcl` reads the SDC again once the tree exists and
+repairs there. The tree uses clusters of 8 and 50 um between buffers, which
+keeps every clock buffer within Liberty's fanout limit of 8.
+
+| Figure | Slow | Fast | Limit |
+|---|---|---|---|
+| worst setup slack | 0.744 ns | 2.365 ns | 0 or more |
+| worst hold slack | 0.138 ns | 0.060 ns | 0 or more |
+| detailed-route violations | 0 | | 0 |
+
+These come from `signoff sim signoff/weirpipe.toml flow --corner tt` on
+commit e77e95b, and doc/sequencer.png is `make flow-plot` of that run. The
+block is 190.5 x 190.5 um with 95 flip-flops, 27 clock buffers and 88 repair
+buffers, and the core is 41% full. Under /usr/bin/time, `flow/flow.sh` took
+3 min 2 s of wall time and 4.2 CPU minutes, and the whole bench 3 min 46 s and
+5.1 CPU minutes. Both corners see the same OpenRCX parasitics, since the
+platform has one set of extraction rules.
 
 ## Corner crossings
 
@@ -308,8 +359,9 @@ These ran outside CI, once, on the schematic before the row was drawn.
 | measure/ | the fits that the sizing and post scripts share |
 | signoff/ | the channel and cell_row configurations, the copy of the locked limits and the pending list |
 | crossings/ | the configuration for the corner crossings, which CI does not run |
-| doc/ | design review, design failures and the picture of the row |
+| flow/ | the sequencer's OpenROAD flow script, its configuration and SDC, and the reader of its reports |
+| doc/ | design review, design failures and the pictures of the row and the sequencer |
 | tests/ | unit tests, own test inputs in tests/cases/ and planted-fault patches in tests/faults/ |
 
-The real-number model, the test-mode sequencer with its flow and the datasheet
-are not built yet, and `signoff/pending` lists them.
+The real-number model, the sequencer's benches and the datasheet are not built
+yet, and `signoff/pending` lists them.
