@@ -14,15 +14,17 @@ fi
 rm -rf "$work"
 mkdir -p "$work"
 
-# KLayout and Yosys keep state under HOME, so they get a scratch one.
+# KLayout and Yosys write under HOME, and the GUI that saves OpenROAD's images under
+# XDG_RUNTIME_DIR, so both point into a scratch folder.
 scratch="$(mktemp -d)"
 trap 'rm -rf "$scratch"' EXIT
+mkdir -m 700 "$scratch/runtime"
 
 status=0
-(cd "$work" && env HOME="$scratch" XDG_CONFIG_HOME="$scratch/config" XDG_STATE_HOME="$scratch/state" \
-  XDG_CACHE_HOME="$scratch/cache" make -f "$flow_home/Makefile" FLOW_HOME="$flow_home" \
-  DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" NUM_CORES="${NUM_CORES:-2}" finish) \
-  > "$work/flow.log" 2>&1 || status=$?
+(cd "$work" && env HOME="$scratch" XDG_CONFIG_HOME="$scratch/config" \
+  XDG_STATE_HOME="$scratch/state" XDG_CACHE_HOME="$scratch/cache" XDG_RUNTIME_DIR="$scratch/runtime" \
+  make -f "$flow_home/Makefile" FLOW_HOME="$flow_home" DESIGN_CONFIG="$root/flow/config.mk" \
+  WORK_HOME="$work" NUM_CORES="${NUM_CORES:-2}" finish) > "$work/flow.log" 2>&1 || status=$?
 if [ "$status" -ne 0 ]; then
   tail -n 30 "$work/flow.log" >&2
   echo "flow: the stock flow stopped with status $status, see build/flow/flow.log" >&2
