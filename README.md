@@ -199,12 +199,11 @@ keeps every clock buffer within Liberty's fanout limit of 8.
 | detailed-route violations | 0 | | 0 |
 
 These come from `signoff sim signoff/weirpipe.toml flow --corner tt` on
-commit e77e95b, and doc/sequencer.png is `make flow-plot` of that run. The
+commit f585e3f, and doc/sequencer.png is `make flow-plot` of that run. The
 block is 190.5 x 190.5 um with 95 flip-flops, 27 clock buffers and 88 repair
-buffers, and the core is 41% full. Under /usr/bin/time, `flow/flow.sh` took
-3 min 2 s of wall time and 4.2 CPU minutes, and the whole bench 3 min 46 s and
-5.1 CPU minutes. Both corners see the same OpenRCX parasitics, since the
-platform has one set of extraction rules.
+buffers, and the core is 41% full. Under /usr/bin/time the bench took 3 min
+16 s of wall time and 4.4 CPU minutes. Both corners see the same OpenRCX
+parasitics, since the platform has one set of extraction rules.
 
 ## Corner crossings
 
