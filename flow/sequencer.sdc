@@ -19,12 +19,12 @@ set_driving_cell -lib_cell sg13g2_buf_4 -pin X [get_ports {clk reset_n capture t
 # Each shifter input is roughly 130 fF of gate with overlaps (its input inverter, the 20 um
 # pull-down and the turn-on clear), and the line to the shifter row adds up to about 50 fF.
 set_load 0.20 $shifter_outputs
+set_load 0.02 $logic_outputs
 
 # The shifter benches drive each input from sg13g2_buf_2, whose edge into that gate is about
-# 0.45 ns at the slow corner, so the sequencer's own edges are held to 0.5 ns. The limit is
+# 0.4 ns in the slow Liberty, so the sequencer's own edges are held to 0.5 ns. The limit is
 # set on the design, because the resizer did not repair one set on the output ports alone.
 set_max_transition 0.5 [current_design]
-set_load 0.02 $logic_outputs
 
 # port budgets from the registers' mean clock arrival once the tree is built
 source /opt/signoff/sdc.tcl
