@@ -181,9 +181,10 @@ each corner to `6_corner_slack.rpt`.
 | clk | 5 ns (200 MHz), uncertainty 0.10 ns for setup and 0.05 ns for hold |
 | derate | 0.95 early and 1.05 late, on every cell and net delay |
 | capture, test, toggle, hold_count | 1.5 ns late and 0.1 ns early, driven by sg13g2_buf_4 |
-| wsel, rsel, pre, rst, tsel | 1.5 ns late and 0 ns early, 150 fF each for a level shifter's input and its line |
+| wsel, rsel, pre, rst, tsel | 1.5 ns late and 0 ns early, 200 fF each for a level shifter's input and its line |
 | hdr, valid, busy | 1.5 ns late and 0 ns early, 20 fF each |
 | reset_n | at most 5 ns to the reset synchroniser, no hold or removal check |
+| every net | 0.5 ns transition at most, close to the edge of the sg13g2_buf_2 that drives the shifters in their benches |
 
 Port delays count from the registers' mean clock arrival (signoff's
 `at_mean_arrival`), because the logic on either side of the ports sits on the
@@ -194,15 +195,15 @@ keeps every clock buffer within Liberty's fanout limit of 8.
 
 | Figure | Slow | Fast | Limit |
 |---|---|---|---|
-| worst setup slack | 0.744 ns | 2.365 ns | 0 or more |
-| worst hold slack | 0.138 ns | 0.060 ns | 0 or more |
+| worst setup slack | 1.095 ns | 2.487 ns | 0 or more |
+| worst hold slack | 0.133 ns | 0.068 ns | 0 or more |
 | detailed-route violations | 0 | | 0 |
 
 These come from `signoff sim signoff/weirpipe.toml flow --corner tt` on
-commit f585e3f, and doc/sequencer.png is `make flow-plot` of that run. The
-block is 190.5 x 190.5 um with 95 flip-flops, 27 clock buffers and 88 repair
-buffers, and the core is 41% full. Under /usr/bin/time the bench took 3 min
-16 s of wall time and 4.4 CPU minutes. Both corners see the same OpenRCX
+commit a07eb00, and doc/sequencer.png is `make flow-plot` of that run. The
+block is 190.5 x 190.5 um with 95 flip-flops, 27 clock buffers and 97 repair
+buffers, and the core is 42% full. Under /usr/bin/time the bench took 3 min
+26 s of wall time and 4.6 CPU minutes. Both corners see the same OpenRCX
 parasitics, since the platform has one set of extraction rules.
 
 ## Corner crossings
