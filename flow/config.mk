@@ -40,7 +40,7 @@ export POST_CTS_TCL = $(FLOW_DIR)/post_cts.tcl
 export MAKE_TRACKS = $(FLOW_DIR)/make_tracks.tcl
 export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
 
-# Decap cells placed after routing leave violations, so fill with plain fillers only.
+# plain fillers, no decap cells
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 
 # per-corner slack of the routed design
