@@ -6,7 +6,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 
 .PHONY: setup pipeline test unit signoff sim sizing layout cosim plots crossings crossing-runs logic logic-reset \
-        tester-cases model-bench model-linearity model-pedestal-map model-plot clean FORCE
+        tester-cases model-bench model-linearity model-pedestal-map model-plot flow flow-plot clean FORCE
 
 setup:
 	@for tool in ngspice signoff $(PYTHON) $(PYTHON_EXE) patch iverilog vvp; do \
@@ -117,6 +117,14 @@ model-pedestal-map:
 
 model-plot: model-pedestal-map
 	$(PYTHON) model/plot_pedestal.py $(CORNER)
+
+# the sequencer through the stock OpenROAD flow into build/flow, then its slack and route violations
+flow:
+	flow/flow.sh
+
+# the routed sequencer from the last make flow, rendered to doc/sequencer.png
+flow-plot:
+	KLAYOUT_HOME=build/klayout KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r flow/plot.py
 
 clean:
 	rm -rf build
