@@ -29,6 +29,8 @@ while cell < 16
 end
 alter @vin[pwl] = points
 
+* ngspice drops trtol to 1 for a deck with XSPICE devices unless xtrtol says otherwise
+set xtrtol=10
 tran 1n 1680n
 
 * reads, 1 ns before the end of each transfer

@@ -5,12 +5,17 @@
 .csparam write_start={write_start}
 .csparam read_start={read_start}
 
-* 200 MHz clock with its rising edges at 2.5 ns + 5 ns k, reset released at 10 ns,
-* capture requested at 20 ns
-Vclock clock_source 0 pulse(0 {vddl} 2.35n 0.1n 0.1n 2.4n 5n)
+* 200 MHz clock with its rising edges at 2.5 ns + 5 ns k. A digital oscillator, because an
+* analog clock source would put four breakpoints into every 5 ns of the transient.
+Vclock_rate clock_rate 0 1
+Aclock clock_rate clock clock_oscillator
+.model clock_oscillator d_osc cntl_array=[0 2] freq_array=[200e6 200e6] duty_cycle=0.5 init_phase=0
++ rise_delay=0.1n fall_delay=0.1n
+
+* reset released at 10 ns, capture requested at 20 ns
 Vreset reset_source 0 pwl(0 0 10n 0 10.2n {vddl})
 Vcapture capture_source 0 pwl(0 0 20n 0 20.2n {vddl} 40n {vddl} 40.2n 0)
-Arequests [clock_source reset_source capture_source] [clock reset_n capture] request_bridge
+Arequests [reset_source capture_source] [reset_n capture] request_bridge
 .model request_bridge adc_bridge in_low={vddl/2} in_high={vddl/2} rise_delay=0.1n fall_delay=0.1n
 
 * one input and one output vector, in the order of the ports of tb/sequencer_cosim.sv

@@ -21,5 +21,9 @@ let error = 1000 * abs(early - final)
 let step = 1000 * abs(base - final)
 echo "error_mv = $&error"
 echo "step_mv = $&step"
+
+* the read for the datasheet's plot, from the reset to the end of the stretched transfer
+linearize v(xbench.xdut.aout)
+wrdata read_transient.txt v(xbench.xdut.aout)
 .endc
 .end

@@ -148,21 +148,28 @@ run: the sign-off command's node renaming on the decks' ``.ic`` lines.
        they are read, and writes a cell while it is read, which joins wbus to
        the virtual ground and rails aout.
      - blocks pattern and INL
-     - The pipeline bench will run a capture sequence: 16 writes once, reads
-       in address order trailing them, never a cell written and read at once.
-     - row ``logic_bench``, whose bench checks on every clock that no cell is
-       written and read at once and that every capture read follows its write.
-       The pipeline bench still drives the pointers from its own deck, not
-       through the sequencer in d_cosim
+     - The sequencer runs a capture sequence: 16 writes from vin once at
+       40 MHz, reads in address order each trailing its write by one slot,
+       never a cell written and read at once. The header leaves on hdr during
+       the first eight writes, so the pipeline run keeps its length.
+     - rows pattern and inl at every corner, whose pipeline bench takes its
+       pointers and controls from the sequencer through d_cosim, and row
+       ``logic_bench``, whose bench checks on every clock that no cell is
+       written and read at once and that every capture read follows its
+       write
    * - 15
      - The model takes its parameters from the blocks that it is compared
        with, so a fault inside them moves both sides of model_gain, and one
        capacitance a cell makes the model linear by construction.
      - blocks the model fault
-     - The model will carry each cell's C(V) from the extracted row, and the
-       model-moving fault will be held by a model figure with a row of its
-       own.
-     - not built yet: the model and its fault stand in ``signoff/pending``
+     - The model carries each cell's C(V) from the storage runs on the
+       extracted row at the same corner, so its 201-level linearity record is
+       not linear by construction. A row of our own holds the model's read
+       gain under 1.02 V/V, where a full-scale read leaves out at 1.3 V at
+       ff_hot, and the planted fault shrinks Cf.
+     - row ``model_gain`` (model bench at every corner), row
+       ``model_read_gain_window`` with the fault ``shrunk_feedback_cap``, and
+       ``make model-linearity``
    * - 16
      - The pedestal and kickback benches do not see wbus move during a read.
        Only pipeline reads 0 to 3 do. A floating shield passes DRC and LVS,

@@ -1,0 +1,228 @@
+weirpipe datasheet
+==================
+
+weirpipe is one channel of an analogue sample pipeline for a silicon-strip
+readout ASIC in IHP SG13G2. A unity-gain write driver copies the shaper output
+onto a write bus, and every 25 ns one of 16 storage cells samples it on the gate
+of a thick-oxide nMOS. A read connects one cell to a read bus that a charge
+amplifier holds at vref, so the cell's charge lands on the amplifier's feedback
+capacitor, and a source follower drives the result off the macro. An n+
+junction on every storage node cancels most of the gate's capacitance rise with
+voltage, so the charge that a read moves stays linear in the written level.
+
+A synthesised sequencer on sg13g2_stdcell drives the 16 write and 16 read
+pointers and the three controls through a row of 35 level shifters. It runs a
+capture (16 writes from vin at 40 MHz, reads at 10 MHz) and a test mode that
+writes a tester-held DC level into every cell, holds it and reads every cell
+back behind a digital header, so that a production tester sees each cell's
+pedestal and droop.
+
+.. code-block:: text
+
+    vin ---o                        wbus                                   rbus
+           |--[input mux]--[write driver]--+---[cell 0]---+--- ... ---+----+--[charge amp]--aout--[follower]-- out
+    vtest -o    tsel                       |    ...       |   [cell 15]  |   Cf, reset
+                                           +--------------+-----------+  [precharge]-- vref
+    wsel[15:0] rsel[15:0] pre rst tsel (1.2 V) --[35 level shifters]-- switch lines (VDDA) --> 7 more channels
+    clk, reset_n, capture, test --[sequencer, sg13g2_stdcell]-- wsel, rsel, pre, rst, tsel, hdr, valid
+    ibias --[bias]-- write driver, charge amp, follower
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Min
+     - Typ
+     - Max
+   * - Analog supply vdda
+     - 3.0 V
+     - 3.3 V
+     - 3.6 V
+   * - Logic supply vddl
+     - 1.08 V
+     - 1.2 V
+     - 1.32 V
+   * - Temperature
+     - -40 C
+     - 27 C
+     - 85 C
+   * - Input level (vin, vtest)
+     - 1.6 V
+     -
+     - 2.6 V
+
+The five corners of every figure below are tt (3.3 V, 1.2 V, 27 C), ss_cold
+(3.0 V, 1.08 V, -40 C, passives wcs), ff_hot (3.6 V, 1.32 V, 85 C, passives
+bcs), sf_cold (3.6 V, 1.08 V, -40 C) and fs_hot (3.0 V, 1.32 V, 85 C).
+
+Analog macro ports
+------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Domain
+     - Use
+   * - vdda, vddl, vss
+     - supply
+     - 3.0 to 3.6 V, 1.08 to 1.32 V, 0 V
+     - analog supply, logic supply, common ground
+   * - vin
+     - input
+     - 1.6 to 2.6 V
+     - shaper output, from a source of 1 kOhm or less
+   * - vtest
+     - input
+     - 1.6 to 2.6 V
+     - tester DC level in test mode
+   * - vref
+     - input
+     - 1.6 V
+     - read reference, from a source of 500 Ohm or less
+   * - ibias
+     - input
+     - 10 uA
+     - bias current, flowing into the pin
+   * - out
+     - output
+     - 1.3 to 2.6 V
+     - read sample, into a 2 pF load
+   * - wsel[15:0], rsel[15:0]
+     - input
+     - vddl
+     - one-hot write and read pointers
+   * - pre, rst, tsel
+     - input
+     - vddl
+     - read-bus precharge, charge-amplifier reset, test input select
+   * - wsw, wswb, rsw, rswb [15:0]
+     - output
+     - vdda
+     - switch lines for the seven other channels
+
+In the SPICE netlist (``spice/weirpipe.spice``) the buses are bit-blasted, as
+in ``wsel0 ... wsel15``.
+
+Timing
+------
+
+A write slot is 25 ns. ``wsel[k]`` is high for 20 ns, and every write switch is
+open for the last 5 ns. A read cycle is 100 ns. ``pre`` is high from 0 to 10 ns,
+``rst`` from 0 to 15 ns and ``rsel[k]`` from 20 to 100 ns, and ``out`` is
+sampled at 99 ns. The precharge opens before the reset, and the reset opens
+before the read switch closes, so the amplifier never integrates against a
+closed reset. Between reads the amplifier idles in reset with the precharge
+closed. A cell must never be written and read at once, because wbus would then
+meet the amplifier's virtual ground through two 3 kOhm switches and rail aout.
+
+Sequencer
+---------
+
+``rtl/sequencer.sv`` runs from one 200 MHz clock, since the 25 ns write slot and
+the 100 ns read cycle share a 5 ns grid. Every output comes straight from a
+flop, so the one-hot pointers never glitch into the level shifters.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Use
+   * - clk
+     - input
+     - 200 MHz clock
+   * - reset_n
+     - input
+     - asynchronous reset, active low, released on the clock inside
+   * - capture
+     - input
+     - rising edge starts a capture
+   * - test
+     - input
+     - rising edge starts a test sequence, and wins over a capture on the same edge
+   * - toggle
+     - input
+     - keeps the pointer counters running during the hold, with every switch open
+   * - hold_count[11:0]
+     - input
+     - hold of a test sequence in clocks (0 to 4095, up to 20.475 us)
+   * - wsel[15:0], rsel[15:0]
+     - output
+     - one-hot pointers
+   * - pre, rst, tsel
+     - output
+     - precharge, amplifier reset, test input select
+   * - hdr
+     - output
+     - header, one bit a slot, first bit first
+   * - valid
+     - output
+     - high through each of the 16 read cycles that carry a sample
+   * - busy
+     - output
+     - high while a sequence runs
+
+The requests pass a two-flop synchroniser. A request that arrives while a
+sequence runs is refused and sets the error bit of the next header to leave.
+
+**Capture.** From the third clock edge after the one that samples the request,
+cells 0 to 15 are written
+from vin in 25 ns slots. Each read cycle trails its write by one slot, so cell 0
+is read from 25 ns after its write slot began, and no cell is written and read
+at once. The header leaves on hdr during the first eight write slots, one bit a
+slot, and valid marks the 16 read cycles. A capture ends 1.625 us after its first write begins.
+
+**Test sequence.** tsel is raised five clocks before the first write, so the
+write driver settles to vtest. Cells 0 to 15 are written, every switch stays
+open for ``hold_count`` clocks, the header goes out in eight read slots of
+100 ns with the amplifier in reset, and the 16 cells are read in address order
+under valid. With toggle high the counters keep running through the hold and
+the tester can compare the droop with and without logic activity.
+
+.. list-table:: Header, first bit first
+   :header-rows: 1
+
+   * - Bits
+     - Value
+   * - 1 to 3
+     - 1, 1, 1
+   * - 4 to 7
+     - the pointer of the last cell written, most significant bit first (15 in a full sequence)
+   * - 8
+     - error: a request was refused since the last header
+
+The tester reads ``out`` at 99 ns of every read slot. ``measure/tester.py``
+reads two such records at different holds and returns each cell's pedestal
+(its read minus the mean of the 16, at the shorter hold) and droop (the change
+between the holds per microsecond), both at ``out`` or referred to the written
+level through a gain that the tester gives. The docstring defines the record.
+
+Electrical characteristics
+--------------------------
+
+ELECTRICAL
+
+Overstress and mismatch
+-----------------------
+
+OVERSTRESS
+
+Long records from the model
+---------------------------
+
+MODEL
+
+Curves
+------
+
+CURVES
+
+Layout
+------
+
+LAYOUT
