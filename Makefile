@@ -6,7 +6,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 
 .PHONY: setup pipeline test unit signoff sim sizing layout cosim plots crossings crossing-runs logic logic-reset \
-        tester-cases model-bench model-linearity model-pedestal-map model-plot flow flow-plot clean FORCE
+        tester-cases model-bench model-linearity model-pedestal-map model-plot flow flow-plot datasheet clean FORCE
 
 setup:
 	@for tool in ngspice signoff $(PYTHON) $(PYTHON_EXE) patch iverilog vvp; do \
@@ -125,6 +125,15 @@ flow:
 # the routed sequencer from the last make flow, rendered to doc/sequencer.png
 flow-plot:
 	KLAYOUT_HOME=build/klayout KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r flow/plot.py
+
+# the datasheet's electrical table and curves from a finished run of signoff/weirpipe.toml
+# make datasheet RUN="commit 1234567, make test on a clean clone"
+RUN_DIR ?= build/signoff/weirpipe
+datasheet:
+	@test -n "$(RUN)" || { echo "name the run that made $(RUN_DIR): make datasheet RUN=..."; exit 1; }
+	$(PYTHON) doc/datasheet_figures.py table $(RUN_DIR) "$(RUN)" --out doc/electrical.rst
+	$(PYTHON) doc/datasheet_figures.py inl $(RUN_DIR) "$(RUN)" --out doc/inl.png
+	$(PYTHON) doc/datasheet_figures.py transient $(RUN_DIR) "$(RUN)" --corner fs_hot --out doc/read_transient.png
 
 clean:
 	rm -rf build
