@@ -26,7 +26,7 @@ unit:
 	$(PYTHON) -m unittest discover -s tests -t .
 
 signoff: layout cosim
-	@echo "open items (signoff/pending):"; grep -v '^#' signoff/pending | grep . ; echo
+	@echo "open items (signoff/pending):"; grep -v '^#' signoff/pending | grep . || echo "none"; echo
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 # one bench at one corner while designing: make sim BENCH=read_loop CORNER=ff_hot

@@ -6,25 +6,10 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from measure import MeasureError, inl_percent, line_fit, sigma, two_point_error  # noqa: E402
+from measure import MeasureError, inl_percent, line_fit, sigma, tagged_rows, two_point_error  # noqa: E402
 
 
-def samples(text, tag, fields):
-    """Rows of numbers from lines 'tag v1 v2 ...'; a short or unreadable line is an error."""
-    rows = []
-    for line in text.splitlines():
-        words = line.split()
-        if not words or words[0] != tag:
-            continue
-        if len(words) != fields + 1:
-            raise MeasureError(f"garbled line: {line!r}")
-        try:
-            rows.append([float(word) for word in words[1:]])
-        except ValueError:
-            raise MeasureError(f"garbled line: {line!r}") from None
-    if not rows:
-        raise MeasureError(f"no '{tag}' lines")
-    return rows
+samples = tagged_rows
 
 
 def expect(rows, count, what):

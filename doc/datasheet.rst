@@ -205,7 +205,32 @@ level through a gain that the tester gives. The docstring defines the record.
 Electrical characteristics
 --------------------------
 
-ELECTRICAL
+The table holds every row of the specification and every row of our own, with
+the least, the typical (tt) and the greatest value over the corners, or the
+samples, that the row is judged at. The last column says what was simulated.
+*Extracted* means that the storage row is signoff's extraction of the drawn
+cell_row, with wire-to-ground and coupling capacitance, and that the other
+blocks are schematics with junction areas and estimated wire loads.
+*Schematic* means a bench that holds no storage row or only a schematic storage
+cell. *Model* figures come from the real-number model with its parameters from
+block runs on the extracted row at the same corner, and model_gain compares it
+with a whole-channel run on the extracted row. The logic rows come from Icarus
+(RTL) and the routed sequencer.
+
+.. include:: electrical.rst
+
+A few rows need a word. Droop, kickback and the pedestal spread are differences
+of two reads of a few microvolts, formed inside the decks, so they resolve
+better than 0.001 uV at ``out``. The read noise is a stretch goal, estimated
+from .noise with the sampled kT/C added, and it is missed. Its write share runs
+above what was budgeted for the driver and the sampled kT/C. The pattern and
+INL rows come from the pipeline bench, whose pointers and controls come from
+the sequencer through d_cosim.
+
+On the extracted row, a cell written during a read moves that read by about
+0.6 mV of written level for a 1 V step, because each storage node has 0.33 fF
+to rbus through its own read switch. In a capture, reads 0 to 3 overlap later
+writes. Every row holds with this in it.
 
 Overstress and mismatch
 -----------------------
@@ -220,9 +245,44 @@ MODEL
 Curves
 ------
 
-CURVES
+.. figure:: inl.png
+
+   INL of the 16 levels that the pipeline bench writes in scrambled order and
+   reads through the sequencer, at every corner, against each corner's
+   best-fit line (RUN, extracted row). ``make datasheet`` draws it from that
+   run's folder.
+
+.. figure:: read_transient.png
+
+   A full-scale read with its transfer stretched to 400 ns (settling bench at
+   fs_hot, where the error at 80 ns is largest, RUN, extracted row). The read
+   switch closes at 120 ns, and the dashed line marks the 80 ns at which a read
+   is taken. ``make datasheet`` draws it from the waveform that the bench
+   writes.
+
+.. figure:: model_pedestal_map.png
+
+   Pedestal and droop of every cell over holds of 0.1 to 10 us (model, with its
+   parameters from the model bench at ff_hot, MODELRUN). ``make model-plot``
+   draws it.
 
 Layout
 ------
 
-LAYOUT
+.. figure:: cell_row.png
+
+   The drawn storage row, ``make plots`` (``layout/plot_row.py``).
+
+The storage row is 380 x 35.5 um: a dummy cell at each end, the 16 cells at a
+20 um pitch, and the precharge nMOS at the amplifier end. The write bus and the
+read bus run apart with a grounded shield between them. The extraction gives
+each storage node 0.34 fF to wbus and 0.33 fF to rbus, and nothing from wbus to
+rbus.
+
+.. figure:: sequencer.png
+
+   The routed sequencer, ``make flow-plot`` (``flow/plot.py``).
+
+The sequencer is 190.5 x 190.5 um with 95 flip-flops, and its core is 42% full
+(FLOWRUN). The other blocks of the channel are not drawn yet. Their figures
+above come from schematics with junction areas and estimated wire loads.

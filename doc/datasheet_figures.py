@@ -8,7 +8,7 @@ import tomllib
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from measure import MeasureError, line_fit  # noqa: E402
+from measure import MeasureError, line_fit, tagged_rows  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ["tt", "ss_cold", "ff_hot", "sf_cold", "fs_hot"]
@@ -16,21 +16,10 @@ CORNERS = ["tt", "ss_cold", "ff_hot", "sf_cold", "fs_hot"]
 
 def pipeline_samples(text):
     """Levels and reads of the pipeline deck's 'sample cell level read' lines."""
-    levels, reads = [], []
-    for line in text.splitlines():
-        words = line.split()
-        if not words or words[0] != "sample":
-            continue
-        if len(words) != 4:
-            raise MeasureError(f"garbled line: {line!r}")
-        try:
-            levels.append(float(words[2]))
-            reads.append(float(words[3]))
-        except ValueError:
-            raise MeasureError(f"garbled line: {line!r}") from None
-    if len(levels) != 16:
-        raise MeasureError(f"{len(levels)} samples, expected 16")
-    return levels, reads
+    rows = tagged_rows(text, "sample", 3)
+    if len(rows) != 16:
+        raise MeasureError(f"{len(rows)} samples, expected 16")
+    return [row[1] for row in rows], [row[2] for row in rows]
 
 
 def inl_curve(levels, reads):
@@ -70,13 +59,22 @@ def spec_rows():
     return rows
 
 
-def source(row, netlist):
-    figure = row["figure"]
-    if figure.startswith("model."):
-        return "model" if row["name"] != "model_gain" else "model and extracted"
-    if figure.startswith(("logic", "flow")):
-        return "RTL" if figure.startswith("logic") else "routed sequencer"
-    return {"layout": "extracted", "schematic": "schematic"}.get(netlist, netlist)
+# benches that hold the storage row, which every configuration simulates as extracted
+EXTRACTED = {"pipeline", "pedestal", "droop", "kickback", "settling", "power", "noise", "write_loop",
+             "read_loop"}
+
+
+def source(row):
+    """What a row's figure was simulated on. signoff's netlist column says schematic for every
+    bench of a configuration of kind models, so the bench decides."""
+    bench = row["figure"].split(".")[0]
+    if bench == "model":
+        return "model against extracted" if row["name"] == "model_gain" else "model"
+    if bench in ("logic", "logic_reset"):
+        return "RTL"
+    if bench == "flow":
+        return "routed sequencer"
+    return "extracted" if bench in EXTRACTED else "schematic"
 
 
 def limit_text(row):
@@ -113,14 +111,18 @@ def table(values_csv, run):
         if not entries:
             raise MeasureError(f"{row['name']}: no value in {values_csv}")
         numbers = [float(entry["value"]) for entry in entries]
+        # where a bench prints several figures at tt (phase margin in reset, gap and transfer),
+        # the one nearer the limit
         typical = [float(entry["value"]) for entry in entries if entry["where"] == "tt"]
+        if typical:
+            typical = [min(typical) if "min" in row else max(typical)]
         lines += [f"   * - {row['name']}",
                   f"     - {min(numbers):.4g}",
-                  f"     - {typical[0]:.4g}" if len(typical) == 1 else "     -",
+                  f"     - {typical[0]:.4g}" if typical else "     -",
                   f"     - {max(numbers):.4g}",
                   f"     - {entries[0]['unit']}",
                   f"     - {limit_text(row)}",
-                  f"     - {source(row, entries[0]['netlist'])}"]
+                  f"     - {source(row)}"]
     return "\n".join(lines) + "\n"
 
 

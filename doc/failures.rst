@@ -123,7 +123,7 @@ The stress bench found 4.20 V gate to source on a level-shifter keeper
 schematic, against the 3.3 V rating, and 3.89 V in one run at tt. Each input
 edge couples through the 20 um pull-downs' gate-drain overlap and drives the
 cross-coupled nodes to -0.6 V and 3.76 V for up to 0.5 ns. This is not fixed,
-and the README states the overstress.
+and the datasheet states the overstress.
 
 Writes during a read reach the read bus
 ---------------------------------------
@@ -140,3 +140,17 @@ the read by about 0.6 mV of written level, and a 100 ns read spans up to four
 write slots. All rows are still met with this in them (pattern 1.04 mV, INL
 0.071%, pedestal sigma 0.97 mV). This is not fixed. A read switch drawn with
 more space between its storage-node strip and its rbus strip would reduce it.
+
+Sequencer in the loop left the operating point
+----------------------------------------------
+
+The first pipeline run with the sequencer in d_cosim (tt, on the extracted row)
+printed that dynamic gmin stepping, true gmin stepping and source stepping had
+all failed, and it started from a transient operating point. Every d_cosim
+output is 0 until the first event, so pre and rst sat low at the operating
+point and the amplifier had no DC path around it there. The wrapper now sends
+pre and rst inverted and an inverting bridge turns them back, so both are high
+at the operating point as at idle, and dynamic gmin stepping completes again.
+The same run also stopped with a time reversal error from ivlng at 372 ns,
+because the clock then ran inside Icarus and ran ahead of a time step that
+ngspice rejected. The clock now comes from a digital oscillator in the deck.

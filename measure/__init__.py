@@ -28,6 +28,27 @@ def _pairs(x, y):
     return x, y
 
 
+def tagged_rows(text, tag, fields):
+    """Numbers of the lines 'tag v1 v2 ...'; a short, unreadable or non-finite line is an error, as is none."""
+    found = []
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0] != tag:
+            continue
+        if len(words) != fields + 1:
+            raise MeasureError(f"garbled line: {line!r}")
+        try:
+            values = [float(word) for word in words[1:]]
+        except ValueError:
+            raise MeasureError(f"garbled line: {line!r}") from None
+        if not all(math.isfinite(value) for value in values):
+            raise MeasureError(f"not a number in: {line!r}")
+        found.append(values)
+    if not found:
+        raise MeasureError(f"no '{tag}' lines")
+    return found
+
+
 def line_fit(x, y):
     """Least-squares slope and intercept."""
     x, y = _pairs(x, y)

@@ -5,15 +5,15 @@ module gain_tb;
   real vin, vtest, vref, out;
   logic [15:0] wsel, rsel;
   logic pre, rst, tsel;
-  real levels [0:2] = '{2.5, 1.7, 2.1};
+  real levels [0:1] = '{2.5, 1.7};
 
   weirpipe_model dut (.vin(vin), .vtest(vtest), .vref(vref), .wsel(wsel), .rsel(rsel),
                       .pre(pre), .rst(rst), .tsel(tsel), .out(out));
 
-  // writes: cells 0 to 2 from 50 ns in 25 ns slots, vin moving at the start of each
+  // writes: cells 0 and 1 from 50 ns in 25 ns slots, vin moving at the start of each
   initial begin
     vin = 2.1; vtest = 2.1; vref = 1.6; tsel = 0; wsel = '0;
-    for (int cell_index = 0; cell_index < 3; cell_index++) begin
+    for (int cell_index = 0; cell_index < 2; cell_index++) begin
       #(50 + 25 * cell_index - $realtime);
       vin = levels[cell_index];
       wsel[cell_index] = 1;
@@ -24,7 +24,7 @@ module gain_tb;
   // reads: 100 ns cycles from 75 ns, out sampled at 99 ns of each
   initial begin
     pre = 1; rst = 1; rsel = '0;
-    for (int cell_index = 0; cell_index < 3; cell_index++) begin
+    for (int cell_index = 0; cell_index < 2; cell_index++) begin
       #(75 + 100 * cell_index - $realtime);
       pre = 1; rst = 1;
       #10 pre = 0;

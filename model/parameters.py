@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from measure import MeasureError, line_fit  # noqa: E402
+from measure import MeasureError, line_fit, tagged_rows  # noqa: E402
 from model.decks import CELLS, FULL_LEVELS, HOLD_S, LEVELS  # noqa: E402
 
 WRITE_WINDOW_NS = 20.0
@@ -13,25 +13,7 @@ SETTLE_GAP_NS = 5.0
 VREF_V = 1.6
 
 
-def rows(text, tag, fields):
-    """Numbers of the lines 'tag v1 v2 ...'; a short or unreadable line is an error, as is none."""
-    found = []
-    for line in text.splitlines():
-        words = line.split()
-        if not words or words[0] != tag:
-            continue
-        if len(words) != fields + 1:
-            raise MeasureError(f"garbled line: {line!r}")
-        try:
-            values = [float(word) for word in words[1:]]
-        except ValueError:
-            raise MeasureError(f"garbled line: {line!r}") from None
-        if not all(math.isfinite(value) for value in values):
-            raise MeasureError(f"not a number in: {line!r}")
-        found.append(values)
-    if not found:
-        raise MeasureError(f"no '{tag}' lines")
-    return found
+rows = tagged_rows
 
 
 def storage(store_text, hold_text):

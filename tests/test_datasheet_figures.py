@@ -65,6 +65,17 @@ class Transient(unittest.TestCase):
             figures.transient("\n".join(f"{index}e-9 1.0" for index in range(300)))
 
 
+class Source(unittest.TestCase):
+    def test_bench_decides(self):
+        cases = {"pipeline.worst_error_mv": "extracted", "edges.gap_ns": "schematic",
+                 "model.model_read_gain": "model", "logic.failures": "RTL",
+                 "flow.hold_slack_ns": "routed sequencer"}
+        for figure, expected in cases.items():
+            self.assertEqual(figures.source({"name": "row", "figure": figure}), expected)
+        self.assertEqual(figures.source({"name": "model_gain", "figure": "model.gain_error_pct"}),
+                         "model against extracted")
+
+
 class Table(unittest.TestCase):
     def write(self, folder, rows):
         path = Path(folder, "values.csv")
@@ -88,6 +99,16 @@ class Table(unittest.TestCase):
             block = text.split("   * - pattern\n")[1].split("   * -")[0]
             self.assertEqual(block.split("\n")[:3], ["     - 0.9", "     - 1", "     - 1.2"])
             self.assertIn("extracted", block)
+
+    def test_typical_nearer_the_limit_in_both_orders(self):
+        for order in (("80.0", "70.0"), ("70.0", "80.0")):
+            rows = [[row["name"], "tt", "90.0", "deg", "layout"] for row in figures.spec_rows()
+                    if row["name"] != "read_amp_phase_margin"]
+            rows += [["read_amp_phase_margin", "tt", value, "deg", "layout"] for value in order]
+            with tempfile.TemporaryDirectory() as folder:
+                text = figures.table(self.write(folder, rows), "run x")
+            block = text.split("   * - read_amp_phase_margin\n")[1].split("   * -")[0]
+            self.assertEqual(block.split("\n")[:3], ["     - 70", "     - 70", "     - 80"])
 
     def test_missing_row_fails(self):
         with tempfile.TemporaryDirectory() as folder:

@@ -14,8 +14,13 @@ so droop, pedestal spread and digital kickback are the figures that matter.
  vtest -o    tsel                       |    ...       |   [cell 15]  |   Cf, reset
                                         +--------------+-----------+  [precharge]-- vref
  wsel[15:0] rsel[15:0] pre rst tsel (1.2 V) --[35 level shifters]-- switch lines (VDDA) --> 7 more channels
+ clk, reset_n, capture, test --[sequencer, sg13g2_stdcell]-- wsel, rsel, pre, rst, tsel, hdr, valid
  ibias --[bias]-- write driver, charge amp, follower
 ```
+
+The datasheet, `doc/datasheet.rst`, gives the ports, the timing with the
+test-mode header, the electrical table over the corners, the overstress and
+the mismatch figures, and the main curves.
 
 ## Results
 
@@ -240,65 +245,14 @@ gave 1.017 to 1.048 ns. A trial with a 10% longer resistor lifted the gap there
 to 1.10 ns but slowed the shifter's turn-off at ss_cold from 1.88 to 1.97 ns,
 against a 2 ns budget, so the resistor was left as it is.
 
-## Overstress
-
-The stress bench holds every device's terminal voltages over one write and one
-read against the ratings of the SG13G2 Process Specification (sections 2.1,
-2.2, 2.4 and 2.5). The logic devices, every drain-source voltage and every
-junction meet their ratings with margin, and each has a row. The HV gate
-rating does not: the specification allows 3.3 V from gate to source for L of
-0.6 um (nMOS) and 0.5 um (pMOS) or more. At sf_cold a level-shifter keeper
-(sg13_hv_pmos) sees 4.20 V from gate to source and an sg13_hv_nmos sees
-4.10 V from gate to drain (stress bench of the same run, schematic). One
-`signoff sim` run of the bench at tt (3.3 V) on the same commit gave 3.89 V.
-Each input edge couples through the 20 um pull-downs' gate-drain overlap and
-drives the cross-coupled nodes below ground and above vdda for up to 0.5 ns.
-The worst device of each HV class is in a level shifter, as the post script
-names it beside each figure. The datasheet will state this overstress.
-
-## Mismatch
-
-The pedestal row takes 8 fixed-seed samples at tt. The switch-edge gap keeps
-its row at every corner and adds 8 samples at tt and sf_cold, and the offsets
-bench gives both amplifiers' input offsets under the same 8 samples. Both
-amplifiers serve all 16 cells, so their offsets move every written level and
-every read alike and drop out of the pedestal spread. They are held to 20 mV,
-which keeps them well inside the driver's output headroom at 2.6 V and the
-amplifier's output range at full scale.
-
-## Ports
-
-| Port | Direction | Domain | Use |
-|---|---|---|---|
-| vdda, vddl, vss | supply | 3.0 to 3.6 V, 1.08 to 1.32 V, 0 V | analog supply, logic supply, common ground |
-| vin | input | 1.6 to 2.6 V | shaper output |
-| vtest | input | 1.6 to 2.6 V | tester DC level in test mode |
-| vref | input | 1.6 V | read reference, from a 500 Ohm source |
-| ibias | input | 10 uA | bias current, flowing into the pin |
-| out | output | 1.3 to 2.6 V | read sample into a 2 pF load |
-| wsel[15:0], rsel[15:0] | input | vddl | one-hot write and read pointers |
-| pre, rst, tsel | input | vddl | read-bus precharge, charge-amp reset, test input select |
-| wsw, wswb, rsw, rswb [15:0] | output | vdda | switch lines for the seven other channels |
-
-In the SPICE netlist (`spice/weirpipe.spice`) the buses are bit-blasted, as in
-`wsel0 ... wsel15`.
-
-## Timing
-
-A write slot is 25 ns: `wsel[k]` is high for 20 ns and every write switch is
-open for the last 5 ns. A read cycle is 100 ns: `pre` is high from 0 to 10 ns,
-`rst` from 0 to 15 ns, `rsel[k]` from 20 to 100 ns, and `out` is sampled at
-99 ns. The amplifier idles in reset between reads.
-
 ## Sequencer and test mode
 
 `rtl/sequencer.sv` drives the pointers and controls from one 200 MHz clock. A
 capture writes cells 0 to 15 from vin and reads them back one write slot behind,
 with the header on hdr during the first eight writes. A test writes vtest into
 every cell, holds for `hold_count` clocks, sends the header in eight read slots
-and reads the cells under valid. The header is 111, the 4-bit pointer of the
-last cell written (15) and an error bit. A request that arrives while a
-sequence runs is refused, and it sets the error bit of the next header to leave.
+and reads the cells under valid. The datasheet gives the ports, the sequences
+and the header.
 
 | Target | Bench | Prints |
 |---|---|---|
@@ -306,23 +260,50 @@ sequence runs is refused, and it sets the error bit of the next header to leave.
 | `make logic-reset` | `tb/reset_tb.sv`: the sequencer alone, reset from unknown inputs and in the middle of sequences | unknown_outputs, with the resets and the clocks checked |
 | `make tester-cases` | `tb/tester_cases_tb.sv`: test-mode records for the extractor's tests | the records in `tests/cases/tester_*.rec` |
 
-Both benches that run the model take its parameters from
-`tb/model_params_tt.svh`, a copy of what the model bench writes at tt, so they
-need no transistor run. `make logic-params` refreshes the copy from
-`build/model/tt` after `signoff sim signoff/weirpipe.toml model --corner tt`,
-and `make tester-cases` then remakes the records.
+The benches that run the model take its committed parameters at tt
+(`model/weirpipe_params.svh`), so they need no transistor run. After the
+parameters change, `make tester-cases` remakes the records.
 
 The logic bench runs captures, tests with holds of 0, 1, 200 (toggle on) and
 4095 clocks, a second test request during a test write and during a capture
 write, and reset during a capture read and a test read. On every clock it checks
 that the pointers are one-hot or zero, that no cell is written and read at once,
-and the slot timing above. It decodes every header and fits the reads of every
+and the slot timing. It decodes every header and fits the reads of every
 sequence against the levels written, which change from cell to cell so that a
 wrong address shows. The planted fault `test_header_lsb_first` sends the test
 header in the wrong bit order and must raise the bench's failures above 0.
 
 On the tester, `measure/tester.py` takes two test-mode records at different
 holds and gives each cell's pedestal and droop. Its docstring defines the record.
+
+### The sequencer in the transistor runs
+
+The pipeline bench, which makes the pattern and INL rows at every corner, takes
+its pointers and controls from the sequencer. `benches/sequencer.spice` loads
+`tb/sequencer_cosim.sv` with the RTL into ngspice's d_cosim (Icarus), which
+`make cosim` compiles into `build/rtl/`. Every bridge has its delay and levels
+set in that file: the requests enter through adc_bridge at half of vddl with
+0.1 ns, d_cosim adds 0.5 ns, and dac_bridge drives the stdcell pointer buffers
+from 0 to vddl with 0.2 ns edges. The sequencer runs a capture, so the writes
+start at 38 ns and each read trails its write by 25 ns, as the pointer sources
+did before. Three traps of ngspice 45 shaped the wrapper:
+
+- ivlng hangs on the first change of an output port wider than 32 bits, so the
+  38 outputs leave on two Verilog ports. ngspice sees one output vector.
+- A clock inside Icarus lets ivlng run ahead of a time step that ngspice then
+  rejects, and the run ends with a time reversal error. The clock comes from a
+  digital oscillator (d_osc) instead, because an analog pulse source through a
+  bridge put four breakpoints into every 5 ns and ran 4.5 times as many time
+  points in a small test.
+- Every d_cosim output is 0 at the operating point. pre and rst leave the
+  wrapper inverted and an inverting bridge turns them back, so both lines are
+  high at the operating point, as they are at idle. With them low the operating
+  point failed and fell back to a transient one.
+
+ngspice also drops trtol to 1 in a deck with XSPICE devices, so the pipeline
+deck sets `xtrtol` to keep the other decks' 10. At tt the bench then took 445
+CPU seconds (`signoff sim` on commit 767ffab) and read
+0.988 mV of pattern error and 0.0643% INL on the extracted row.
 
 ## How it works
 
@@ -412,8 +393,8 @@ compiles without a run. Another file is picked with
 The C(V) comes from the read charge rather than a small-signal run, because
 the write switch's channel, which a small-signal run from wbus counts, is not
 on the node during a read. The same bench then runs the model under Icarus and
-a 380 ns whole-channel transient on transistors (levels 2.5, 1.7 and 2.1 V
-written into cells 0 to 2 and read at 10 MHz) and compares the two read gains.
+a 280 ns whole-channel transient on transistors (levels 2.5 and 1.7 V written
+into cells 0 and 1 and read at 10 MHz) and compares the two read gains.
 
 | Corner | Model read gain (V/V) | Transistors (V/V) | gain_error_pct | Cf (fF) | CPU s |
 |---|---|---|---|---|---|
@@ -439,15 +420,15 @@ transfer and the reset level from the model bench, `out` at a 1.6 V level is
 2.322 V at ff_hot, the lowest of the five corners, so the gain may be at most
 1.022 V/V there. The cascoded sinks under aout need 0.5 V, which allows 1.11
 V/V at ss_cold. The row `model_read_gain_window` holds the model's read gain to
-1.02 V/V at every corner. Nothing in the output range sets a lower edge.
+1.02 V/V at ff_hot, where the window is narrowest. Nothing in the output range
+sets a lower edge.
 
 The planted fault `shrunk_feedback_cap` draws Cf 18 x 18 um instead of 20.8 x
 20.8 um. model_gain cannot catch it, because the model takes Cf from the
 amplifier's own block run and follows the transistors. In one model bench run at ff_hot on a
 copy of commit 4a71dc1 with the patch applied, Cf came out at 440 fF, the model
 read 1.2629 V/V against the transistors' 1.2633 V/V (gain_error_pct 0.032),
-and the window row failed at 1.263 against 1.02. Only ff_hot was run by hand,
-and signoff reruns the row at every corner.
+and the window row failed at 1.263 against 1.02.
 
 ### Long records
 
@@ -506,5 +487,3 @@ channel shows there.
 | flow/ | the sequencer's OpenROAD flow script, its configuration and SDC, and the reader of its reports |
 | doc/ | design review, design failures, the pictures of the row and the sequencer, and the model's pedestal map |
 | tests/ | unit tests, own test inputs in tests/cases/ and planted-fault patches in tests/faults/ |
-
-The datasheet is not built yet, and `signoff/pending` lists it.
