@@ -217,6 +217,9 @@ block runs on the extracted row at the same corner, and model_gain compares it
 with a whole-channel run on the extracted row. The logic rows come from Icarus
 (RTL) and the routed sequencer.
 
+The table comes from ``make test`` of commit 07d5839 on a clean clone, and
+``make datasheet`` generates it from that run's folder.
+
 .. include:: electrical.rst
 
 A few rows need a word. Droop, kickback and the pedestal spread are differences
@@ -235,12 +238,113 @@ writes. Every row holds with this in it.
 Overstress and mismatch
 -----------------------
 
-OVERSTRESS
+At vdda = 3.6 V the level shifters put more than the HV devices' gate rating
+across some gates. The SG13G2 Process Specification (sections 2.4 and 2.5)
+rates the gate-source voltage of sg13_hv_nmos at 3.3 V for L of 0.6 um or more
+and of sg13_hv_pmos for L of 0.5 um or more. The stress bench holds every
+device over one write and one read and prints the worst terminal voltages of
+each class (commit 07d5839, ``make test`` on a clean clone, schematic shifters and cells):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Class and terminals
+     - ff_hot
+     - sf_cold
+     - Rating
+   * - sg13_hv_pmos, gate to source (a shifter keeper)
+     - 4.15 V
+     - 4.20 V
+     - 3.3 V
+   * - sg13_hv_nmos, gate to drain
+     - 4.07 V
+     - 4.10 V
+     - 3.3 V
+   * - sg13_hv_nmos, gate to source
+     - 3.77 V
+     - 3.74 V
+     - 3.3 V
+   * - sg13_hv_nmos and sg13_hv_pmos, drain to source
+     - 3.95 and 4.15 V
+     - 3.97 and 4.20 V
+     - 5.3 V
+   * - logic nMOS and pMOS in the shifters, any two terminals
+     - 1.34 V
+     - 1.11 V
+     - 1.65 V (gate), 2.0 and 2.2 V (drain to source)
+   * - any junction
+     - 4.15 V
+     - 4.20 V
+     - 12 V
+
+Every HV gate overstress is in a level shifter. Each input edge couples
+through the 20 um pull-downs' gate-drain overlap and drives the cross-coupled
+nodes below ground and above vdda for up to 0.5 ns. At 3.3 V (tt) one
+``signoff sim`` run of the bench on commit 87ee6ca gave 3.89 V. The
+drain-source voltages, the junctions and the logic devices stay inside their
+ratings, and each of them has a row above. The gate overstress has none and is
+not fixed.
+
+Mismatch runs take 8 fixed-seed samples of the kit's mismatch sections. The
+pedestal spread of the 16 cells, referred to the written level, is 0.67 to
+0.97 mV (sigma over the cells, pedestal bench at tt, extracted row). The write
+driver's input offset is 0.72 to 6.78 mV and the read amplifier's 0.31 to
+4.61 mV (offsets bench at tt, schematic). Both amplifiers serve all 16 cells,
+so their offsets move every level and every read alike and drop out of the
+pedestal spread. The switch-edge gap, the time by which the nMOS switch gate
+falls before the pMOS gate rises, is 1.104 ns at worst under mismatch at
+sf_cold (edges bench at tt and sf_cold, schematic).
 
 Long records from the model
 ---------------------------
 
-MODEL
+Records too long for the transistor runs come from the real-number model
+(``model/weirpipe.sv``), whose parameters the model bench takes from block runs
+on the extracted row at each corner. The model's read gain agrees with a
+whole-channel transistor run within the gain_error_pct of the table above.
+``make model-linearity`` writes 201 levels from 1.6 to 2.6 V and reads each
+back:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Read gain
+     - INL
+     - Worst error from the line
+   * - tt
+     - -0.8377 V/V
+     - 0.0132%
+     - 0.132 mV
+   * - ss_cold
+     - -0.7501 V/V
+     - 0.0152%
+     - 0.152 mV
+   * - ff_hot
+     - -0.9469 V/V
+     - 0.0298%
+     - 0.298 mV
+   * - sf_cold
+     - -0.8336 V/V
+     - 0.0249%
+     - 0.249 mV
+   * - fs_hot
+     - -0.8427 V/V
+     - 0.0409%
+     - 0.409 mV
+
+The model's INL is lower than the pipeline bench's on transistors, because the
+model leaves out the write-bus coupling onto reads and the switch lines'
+kickback. ``make model-pedestal-map`` writes 2.6 V into each cell and reads it
+after holds of 0.1 to 10 us. The pedestal, the held level minus vin, is the
+same in all 16 cells at a corner (9.99 mV at fs_hot, 10.28 mV at ff_hot),
+because the extracted cells are alike and the model carries no mismatch. The
+cell-to-cell spread comes from the pedestal row above. The model's droop after
+10 us is 0.011 mV at fs_hot, from the leakage of a hold run with no switch line
+moving, while the droop bench on transistors gives 0.0205 mV after 4 us at
+ff_hot. Use the transistor figure for droop. Both records come from ``make model-linearity model-pedestal-map`` with the
+parameters of the model bench runs in ``make test`` of commit 07d5839, on a
+clean clone.
 
 Curves
 ------
@@ -249,13 +353,15 @@ Curves
 
    INL of the 16 levels that the pipeline bench writes in scrambled order and
    reads through the sequencer, at every corner, against each corner's
-   best-fit line (RUN, extracted row). ``make datasheet`` draws it from that
+   best-fit line (commit 07d5839, ``make test`` on a clean clone, extracted
+   row). ``make datasheet`` draws it from that
    run's folder.
 
 .. figure:: read_transient.png
 
    A full-scale read with its transfer stretched to 400 ns (settling bench at
-   fs_hot, where the error at 80 ns is largest, RUN, extracted row). The read
+   fs_hot, where the error at 80 ns is largest, commit 07d5839, ``make test`` on
+   a clean clone, extracted row). The read
    switch closes at 120 ns, and the dashed line marks the 80 ns at which a read
    is taken. ``make datasheet`` draws it from the waveform that the bench
    writes.
@@ -263,7 +369,8 @@ Curves
 .. figure:: model_pedestal_map.png
 
    Pedestal and droop of every cell over holds of 0.1 to 10 us (model, with its
-   parameters from the model bench at ff_hot, MODELRUN). ``make model-plot``
+   parameters from the model bench at ff_hot in ``make test`` of commit
+   07d5839). ``make model-plot``
    draws it.
 
 Layout
@@ -284,5 +391,5 @@ rbus.
    The routed sequencer, ``make flow-plot`` (``flow/plot.py``).
 
 The sequencer is 190.5 x 190.5 um with 95 flip-flops, and its core is 42% full
-(FLOWRUN). The other blocks of the channel are not drawn yet. Their figures
+(flow bench in ``make test`` of commit 07d5839). The other blocks of the channel are not drawn yet. Their figures
 above come from schematics with junction areas and estimated wire loads.

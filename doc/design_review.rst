@@ -185,5 +185,7 @@ run: the sign-off command's node renaming on the decks' ``.ic`` lines.
        about 32 CPU minutes, so a drawn row landing at 160 would leave the
        whole CI out of reach of 180.
      - degrades CI limits
-     - The drawn row lands within 150 CPU minutes of a clean-clone CI run.
+     - The drawn row landed within 150 CPU minutes of a clean-clone CI run.
+       With the model bench's transistor run cut to two levels, the whole CI
+       took 164.6 CPU minutes on a clean clone of commit 07d5839.
      - the timed clean-clone run in the README

@@ -64,11 +64,11 @@ Switch-edge gap spread over corners
 The first level shifter delayed the pMOS gate with MOS gates alone, and in the
 edges bench the gap ran from 1.29 ns at sf_cold to 2.27 ns at fs_hot, which
 pushed the pMOS edge to 2.9 ns. The delay is now a poly resistor into MOS gate
-capacitance, read by a gate that trips near vdda - |Vtp|. The trip point comes
-later at 3.6 V, where the rest of the path is fastest, and the gap stays within
-1.11 to 1.29 ns. Weakening the cross-coupled pull-ups for a fast turn-off made
-turn-on take up to 2.45 ns. Pull-ups that are switched off by their own side's
-output, with weak keepers, fixed it.
+capacitance, read by a gate that trips near vdda minus the pMOS threshold. The
+trip point comes later at 3.6 V, where the rest of the path is fastest, and the
+gap stays within 1.11 to 1.29 ns. Weakening the cross-coupled pull-ups for a
+fast turn-off made turn-on take up to 2.45 ns. Pull-ups that are switched off
+by their own side's output, with weak keepers, fixed it.
 
 Shifters latched high stalled the operating point
 -------------------------------------------------

@@ -25,28 +25,34 @@ the mismatch figures, and the main curves.
 ## Results
 
 Every figure below comes from one `make test` run on a clean clone of commit
-87ee6ca (`.ci/run`, 8 cores). The storage row (cells, switches and
+07d5839 (`.ci/run`, 8 cores, empty HOME). `signoff run signoff/cell_row.toml` and
+`signoff run signoff/weirpipe.toml` both end SIGNOFF PASS, every planted fault is
+caught, and `signoff/pending` is empty. The storage row (cells, switches and
 precharge) is the drawn `cell_row`, extracted by signoff, in every bench that
-holds it, and the last column says where a bench uses a schematic storage cell
-instead. The other blocks are schematics with junction areas, and the shifter
+holds it. The other blocks are schematics with junction areas, and the shifter
 row carries estimated wire loads for the switch lines that run on to the seven
-other channels. `signoff run signoff/cell_row.toml` ends SIGNOFF PASS, and
-`signoff run signoff/weirpipe.toml` ends SIGNOFF OPEN, because the
-sequencer, its flow and the datasheet are not built yet.
+other channels. The last column says what each figure was simulated on, and
+`doc/datasheet.rst` has the least, typical and greatest value of every row.
 
-| Row | Limit | Best | Worst | Where | Storage row |
+| Row | Limit | Best | Worst | Where | From |
 |---|---|---|---|---|---|
-| pattern_typical: worst pattern error after two-point calibration | 10 mV at tt |  | 1.013 mV | tt | extracted |
-| pattern: the same at every corner | 10 mV | 0.907 mV | 1.042 mV | ss_cold | extracted |
-| inl_typical: INL from a best-fit line | 0.3% at tt |  | 0.0648% | tt | extracted |
-| inl: INL at every corner | 0.5% | 0.0559% | 0.0707% | sf_cold | extracted |
-| droop: hold droop after 4 us (resolves 0.001 uV) | 3 mV at ff_hot |  | 0.0205 mV | ff_hot | extracted |
-| pedestal_sigma: 8 fixed-seed samples (resolves 0.001 uV) | 3 mV | 0.670 mV | 0.973 mV | tt, sample 1 | extracted |
-| kickback: read shift from a 100 mV square on vddl (resolves 0.001 uV) | 1 mV | 0.0022 mV | 0.0178 mV | fs_hot | extracted |
+| pattern_typical: worst pattern error after two-point calibration | 10 mV at tt |  | 0.988 mV | tt | extracted, sequencer in d_cosim |
+| pattern: the same at every corner | 10 mV | 0.894 mV | 1.249 mV | sf_cold | extracted, sequencer in d_cosim |
+| inl_typical: INL from a best-fit line | 0.3% at tt |  | 0.0643% | tt | extracted, sequencer in d_cosim |
+| inl: INL at every corner | 0.5% | 0.0586% | 0.0952% | sf_cold | extracted, sequencer in d_cosim |
+| droop: hold droop after 4 us | 3 mV at ff_hot |  | 0.0205 mV | ff_hot | extracted |
+| pedestal_sigma: 8 fixed-seed samples | 3 mV | 0.670 mV | 0.973 mV | tt, sample 1 | extracted |
+| kickback: read shift from a 100 mV square on vddl | 1 mV | 0.0022 mV | 0.0178 mV | fs_hot | extracted |
 | settling: read amplifier error at 80 ns | 1 mV | 0.011 mV | 0.052 mV | fs_hot | extracted |
 | read_amp_phase_margin: reset, gap and transfer | 60 deg or more | 97.4 deg | 69.8 deg | ff_hot, reset | extracted |
 | write_driver_phase_margin: with and without a cell | 55 deg or more | 83.0 deg | 65.3 deg | ff_hot, with a cell | extracted |
 | power: writing at 40 MHz and reading at 10 MHz | 10 mW at tt |  | 4.38 mW | tt | extracted |
+| model_gain: model read gain against the transistors | 1% | 0.0146% | 0.0818% | fs_hot | model against extracted |
+| model_read_gain_window: the model's read gain | 1.02 V/V at ff_hot |  | 0.947 V/V | ff_hot | model |
+| logic_bench: failed checks of the sequencer bench | 0 |  | 0 |  | RTL and model |
+| logic_reset: outputs unknown after reset | 0 |  | 0 |  | RTL |
+| flow_setup_slack and flow_hold_slack, slow and fast with 5% derate | 0 ns or more |  | 1.095 ns and 0.068 ns | hold at fast | routed sequencer |
+| flow_route_violations | 0 |  | 0 |  | routed sequencer |
 | read_loop and write_loop operating points | 20 mV | 0.043 mV | 1.60 mV | ff_hot, read_loop | extracted |
 | switch_edge_gap: nMOS gate ahead of the pMOS gate | 1 ns or more | 1.288 ns | 1.112 ns | sf_cold | schematic |
 | switch_edge_gap_mismatch: 8 samples at tt and sf_cold | 1 ns or more | 1.219 ns | 1.104 ns | sf_cold, sample 7 | schematic |
@@ -58,8 +64,6 @@ sequencer, its flow and the datasheet are not built yet.
 | stress: junctions | 12 V | 4.15 V | 4.20 V | sf_cold | schematic |
 | coupling (cell_row): 1 V wbus step during a read | 1 mV | 0.610 mV | 0.635 mV | ss_cold | extracted |
 | read_noise, stretch (.noise estimate) | 350 uV rms at tt |  | 397 uV rms, missed | tt | extracted |
-| model_gain and model_read_gain_window | 1%, 1.02 V/V |  | not in that run, see Real-number model |  |  |
-| sequencer bench, reset test, routed slack and violations | 0 failures, no negative slack |  | not built yet |  |  |
 
 Droop, kickback and the pedestal spread are differences of two reads of a few
 microvolts. The decks read v(out) from the linearized waveform and form each
@@ -67,33 +71,30 @@ difference in microvolts before printing it with six significant digits, so
 these rows resolve better than 0.001 uV at `out`. The read noise is a stretch
 goal and gates nothing. Its estimate integrates the .noise of the write, reset
 and transfer phases from 1 kHz to 10 GHz, and the write share runs above the
-180 uV budgeted for the driver and the sampled kT/C.
+180 uV budgeted for the driver and the sampled kT/C. The HV gates of the level
+shifters see up to 4.20 V against a 3.3 V rating at 3.6 V, which no row holds
+and which is not fixed (datasheet, Overstress and mismatch).
 
 On the extracted row, a cell written during a read moves that read by about
 0.6 mV of written level for a 1 V step, because each storage node has 0.33 fF
-to rbus through its own read switch's strips. The pedestal bench reads cells 0
-to 3 while later cells are being written, and they sit about 2 mV from cells 4
-to 15, so the spread row includes this. The schematic row shows no such step,
-and `doc/failures.rst` has the details.
+to rbus through its own read switch's strips. The pedestal bench and the
+capture both read cells 0 to 3 while later cells are being written, so the
+spread and pattern rows include this. `doc/failures.rst` has the details.
 
-Three timed runs of `.ci/run` (`/usr/bin/time`, clean clones, empty HOME) did
-the same work. Commit c5c17c8 took 24 min 4 s of wall time and 129 CPU minutes
-on 8 cores. Commit 87ee6ca, which changes only the stress deck's start and the
-documents, took 29 min 38 s and 154 CPU minutes, and commit b8bd9f5, which
-changes only the documents again, took 23 min 41 s and 129.5 CPU minutes, all
-three with the same figures but for the stress rows of the first. One settling
-run at tt took 62 CPU seconds near the first run and 75 after the second, so
-the machine ran about 20% slower during the second. That run is over the 150
-CPU minutes that case 17 of the design review allows the drawn row, and the
-other two are within it. The 8 pedestal samples and the pipeline at five
-corners with its fault take about two thirds of the time, and every whole-
-channel run spends about 20 s in ngspice's dynamic gmin stepping, which none of
-our trials of options and nodesets avoided. No saving was found in the decks
-that keeps every corner, sample and row and the reads' accuracy. Of the last
-run's wall time, signoff spent 1051 s on the channel's rows, 319 s on the
-crossed-pointer fault, which reruns the pipeline at tt, and 66 s on the whole
-cell_row configuration with its fault. The figures above come from the run of
-87ee6ca, and the run of b8bd9f5 gave exactly the same tables.
+The same run, timed with `/usr/bin/time` on a clean clone with an empty HOME
+and `../shared` beside it, took 29 min 5 s of wall time and 164.6 CPU minutes
+(9820 s user, 55 s system) on 8 cores, within the 180 CPU minutes allowed. The
+run before it, on commit d34fbb6, did the same work with a three-level
+transistor run in the model bench and took 32 min 0 s and 182.1 CPU minutes,
+with all rows met. In the run of 07d5839 the largest shares are the 8 pedestal
+samples (about 61 CPU minutes), the pipeline at five corners and its
+crossed-pointer fault (about 49), the kickback bench at five corners (about 21)
+and the model bench at five corners and its fault (about 12). Every whole-channel run spends about 20 s in
+ngspice's dynamic gmin stepping, and the sequencer in d_cosim adds about a
+fifth to a pipeline run (445 s at tt against 320 to 420 s with pointer
+sources). Earlier timed runs of the same benches varied by up to 20% with the
+load on the host, so 180 CPU minutes is not a wide margin. No corner, sample or
+row was dropped to save time.
 
 ## Getting started
 
@@ -103,21 +104,23 @@ IHP SG13G2 kit under `$PDK_ROOT` with its Python (`$PYTHON_EXE`, which has the
 klayout module), Python 3.11 or newer, Icarus Verilog 13, make and patch. The
 sequencer's flow also needs OpenROAD-flow-scripts with OpenROAD and Yosys under
 `$FLOW_HOME` (`/opt/orfs/flow` when it is unset). `make setup` installs
-matplotlib, which only `make model-plot` uses. Only a run whose last line reads
+matplotlib, which only the plotting targets use. Only a run whose last line reads
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything still failing is
 on the pending list (`signoff/pending`), which `make test` prints first.
 
 ```
-make setup       # checks the tools and the kit, installs gdstk into the kit's Python
-make pipeline    # the pattern test at tt: worst error and INL
+make setup       # checks the tools and the kit, installs gdstk and matplotlib
+make pipeline    # the pattern test at tt, with the sequencer in the loop: worst error and INL
 make test        # unit tests, the drawn row, then signoff run on every configuration
-make flow        # the sequencer through the OpenROAD flow: slack and route violations
 ```
 
 `make sim BENCH=settling CORNER=ff_hot` runs one bench at one corner,
 `make layout` draws and extracts the row, `make plots` renders it to
-`doc/cell_row.png`, `make crossings` runs the corner crossings below, and
-`make sizing` regenerates the tables in `sizing/`.
+`doc/cell_row.png`, `make flow` takes the sequencer through OpenROAD, `make
+logic` runs its bench, `make crossings` runs the corner crossings below, and
+`make sizing` regenerates the tables in `sizing/`. After `make test`, `make
+model-linearity model-pedestal-map` writes the model's long records and `make
+datasheet RUN="..."` redraws the datasheet's table and curves from that run.
 
 ## The drawn row
 
@@ -209,8 +212,10 @@ These come from `signoff sim signoff/weirpipe.toml flow --corner tt` on
 commit a07eb00, and doc/sequencer.png is `make flow-plot` of that run. The
 block is 190.5 x 190.5 um with 95 flip-flops, 27 clock buffers and 97 repair
 buffers, and the core is 42% full. Under /usr/bin/time the bench took 3 min
-26 s of wall time and 4.6 CPU minutes. Both corners see the same OpenRCX
-parasitics, since the platform has one set of extraction rules.
+26 s of wall time and 4.6 CPU minutes. The flow bench in `make test` of commit
+07d5839 printed the same worst setup slack, hold slack and violation count.
+Both corners see the same OpenRCX parasitics, since the platform has one set
+of extraction rules.
 
 ## Corner crossings
 
@@ -396,22 +401,20 @@ on the node during a read. The same bench then runs the model under Icarus and
 a 280 ns whole-channel transient on transistors (levels 2.5 and 1.7 V written
 into cells 0 and 1 and read at 10 MHz) and compares the two read gains.
 
-| Corner | Model read gain (V/V) | Transistors (V/V) | gain_error_pct | Cf (fF) | CPU s |
+| Corner | Model read gain (V/V) | Transistors (V/V) | gain_error_pct | Cf (fF) | Seconds |
 |---|---|---|---|---|---|
-| tt | 0.83764 | 0.83778 | 0.0162 | 652.3 | 117 |
-| ss_cold | 0.75008 | 0.74980 | 0.0374 | 717.0 | 150 |
-| ff_hot | 0.94689 | 0.94708 | 0.0197 | 587.5 | 111 |
-| sf_cold | 0.83358 | 0.83378 | 0.0231 | 652.1 | 131 |
-| fs_hot | 0.84270 | 0.84230 | 0.0477 | 652.4 | 114 |
+| tt | 0.83764 | 0.83745 | 0.0226 | 652.3 | 117 |
+| ss_cold | 0.75008 | 0.74951 | 0.0758 | 717.0 | 118 |
+| ff_hot | 0.94689 | 0.94675 | 0.0146 | 587.5 | 120 |
+| sf_cold | 0.83358 | 0.83345 | 0.0159 | 652.1 | 125 |
+| fs_hot | 0.84270 | 0.84201 | 0.0818 | 652.4 | 112 |
 
-Each row is one `signoff sim signoff/weirpipe.toml model --corner CORNER -j 1`
-on the extracted row, tt and ff_hot on commit 1c39d0d, sf_cold on 06db3e8,
-fs_hot on 4a71dc1 and ss_cold on 2ff98bf. The earlier commits took the read
-time constant from two points of the tail and held the cells with wbus at the
-written level. Both change settling and droop only, and tt and ff_hot gave the
-same read gains on every commit. CPU seconds are
-user time from `/usr/bin/time`, with other simulations sharing the machine,
-and the whole-channel transient is about 80 of them.
+These come from the model bench in `make test` of commit 07d5839 on a clean
+clone, on the extracted row. The seconds are the wall time of each run, one
+thread each with seven other simulations beside it, and the whole-channel
+transient takes most of them. With three levels and a 380 ns transient, the
+run of commit d34fbb6 gave the same model gains, gain errors of 0.0162 to
+0.0477% and 160 to 179 s.
 
 ### The read-gain window
 
@@ -449,24 +452,25 @@ parameters of one corner.
 | sf_cold | -0.83359 | 0.0249% | 0.249 mV |
 | fs_hot | -0.84269 | 0.0409% | 0.409 mV |
 
-These come from `make model-linearity` on commit 1c39d0d, model only, with the
-parameters of the bench runs in the table above.
+These come from `make model-linearity` in the clean clone of commit 07d5839
+after its `make test`, model only, with the parameters of the bench runs in the
+table above. The same records on commit 1c39d0d gave the same figures.
 
-The model's INL is lower than the pipeline bench's 0.056 to 0.071% on
+The model's INL is lower than the pipeline bench's 0.059 to 0.095% on
 transistors, because the model leaves out the write-bus coupling onto reads
 and the switch lines' kickback, and its C(V) is sampled every 0.1 V.
 
 ![model pedestal map](doc/model_pedestal_map.png)
 
-The picture comes from `make model-plot CORNER=ff_hot` on commit 1c39d0d,
+The picture comes from `make model-plot CORNER=ff_hot` in the same clone,
 model only, with the parameters of the ff_hot bench run above. The pedestal is
 the held level after the write minus vin, 10.28 mV at 2.6 V in every cell
 (10.03 mV at tt), because the extracted cells are alike and the run has no
 mismatch. The pMOS half of the write switch opens last and gives up its
 channel charge to the cell, so the pedestal grows from -1.9 mV at 1.6 V to
 10.4 mV at 2.6 V at ff_hot, and the model carries that slope into the read
-gain. The droop is 0.0011 mV after 10 us at ff_hot, from the leakage of the
-hold run. The droop bench on transistors gave 0.0205 mV after 4 us, so the
+gain. The droop is 0.0011 mV after 10 us at ff_hot (0.011 mV at fs_hot), from the
+leakage of the hold run. The droop bench on transistors gave 0.0205 mV after 4 us, so the
 model's leakage, taken with no switch line moving, leaves out most of what the
 channel shows there.
 

@@ -7,9 +7,10 @@ Files ending in `.sp` are decks, one a bench, which `signoff/weirpipe.toml` name
 |---|---|
 | channel.spice | the channel in its fixture, supplies, references, the circuit start and the simulator options that every whole-channel deck shares |
 | fixture.spice | source impedances, the 2 pF output load, the stdcell pointer buffers and the seven load channels on the switch lines |
-| write_then_read.spice | pointer timing of the pipeline and pedestal decks: 16 writes at 40 MHz, reads at 10 MHz trailing them |
+| sequencer.spice | the pipeline deck's pointers and controls: the sequencer in d_cosim (Icarus) with its clock, requests and bridges |
+| write_then_read.spice | pointer timing of the pedestal deck: 16 writes at 40 MHz, reads at 10 MHz trailing them, as the sequencer's capture makes them |
 | model_driver.spice, model_amp.spice | the model bench's block runs of the write driver and of the read path |
-| model_channel.spice | the model bench's whole-channel run: three levels written and read, after channel.spice |
+| model_channel.spice | the model bench's whole-channel run: two levels written and read, after channel.spice |
 
 The Python files are the decks' post scripts: `post.py` (pipeline, pedestal, droop, kickback) and
 `stress.py`. A whole-channel deck includes `channel.spice`, drives the logic supply (`Vddl`), vin
