@@ -18,9 +18,9 @@ so droop, pedestal spread and digital kickback are the figures that matter.
  ibias --[bias]-- write driver, charge amp, follower
 ```
 
-The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the ports, the timing with the
-test-mode header, the electrical table over the corners, the overstress and
-the mismatch figures, and the main curves.
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the ports, the
+timing with the test-mode header, the electrical table over the corners, the
+overstress and the mismatch figures, and the main curves.
 
 ## Results
 
@@ -32,7 +32,8 @@ precharge) is the drawn `cell_row`, extracted by signoff, in every bench that
 holds it. The other blocks are schematics with junction areas, and the shifter
 row carries estimated wire loads for the switch lines that run on to the seven
 other channels. The last column says what each figure was simulated on, and
-[the datasheet](doc/datasheet.rst) has the least, typical and greatest value of every row.
+[the datasheet](doc/datasheet.rst) has the least, typical and greatest value
+of every row.
 
 | Row | Limit | Best | Worst | Where | From |
 |---|---|---|---|---|---|
