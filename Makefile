@@ -75,7 +75,7 @@ LOGIC_MODEL := -DWEIRPIPE_PARAMS=\"$(CURDIR)/$(MODEL_PARAMS)\" $(CHANNEL_MODEL)
 
 logic:
 	@mkdir -p $(LOGIC_BUILD)
-	$(IVERILOG) -g2012 -o $(LOGIC_BUILD)/logic_tb.vvp tb/logic_tb.sv rtl/sequencer.sv $(LOGIC_MODEL)
+	$(IVERILOG) -g2012 -I tb -o $(LOGIC_BUILD)/logic_tb.vvp tb/logic_tb.sv rtl/sequencer.sv $(LOGIC_MODEL)
 	$(VVP) -n $(LOGIC_BUILD)/logic_tb.vvp
 
 logic-reset:
@@ -86,7 +86,7 @@ logic-reset:
 # test-mode records for tests/test_tester.py, committed in tests/cases
 tester-cases:
 	@mkdir -p $(LOGIC_BUILD)
-	$(IVERILOG) -g2012 -o $(LOGIC_BUILD)/tester_cases_tb.vvp tb/tester_cases_tb.sv rtl/sequencer.sv $(LOGIC_MODEL)
+	$(IVERILOG) -g2012 -I tb -o $(LOGIC_BUILD)/tester_cases_tb.vvp tb/tester_cases_tb.sv rtl/sequencer.sv $(LOGIC_MODEL)
 	$(VVP) -n $(LOGIC_BUILD)/tester_cases_tb.vvp +cases=tests/cases +params=$(MODEL_PARAMS)
 
 sizing:
@@ -101,8 +101,11 @@ layout:
 	signoff extract signoff/cell_row.toml cell_row --to build/magic -D junctions=
 	$(PYTHON) layout/junctions.py build/magic/cell_row.spice build/extracted/cell_row.junctions.spice
 
+RENDER = KLAYOUT_HOME=build/klayout KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz
+
 plots: layout
-	KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/plot_row.py
+	@mkdir -p build/klayout
+	$(RENDER) -rd gds=build/gds/cell_row.gds -rd png=doc/cell_row.png -rd width=2400 -r layout/render.py
 
 # model records: each corner's parameters come from a model bench run at that corner
 # make model-bench CORNER=ff_hot, then make model-linearity model-pedestal-map model-plot
@@ -124,7 +127,9 @@ flow:
 
 # the routed sequencer from the last make flow, rendered to doc/sequencer.png
 flow-plot:
-	KLAYOUT_HOME=build/klayout KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r flow/plot.py
+	@mkdir -p build/klayout
+	$(RENDER) -rd gds=build/flow/results/ihp-sg13g2/sequencer/base/6_final.gds -rd png=doc/sequencer.png \
+	  -rd width=700 -r layout/render.py
 
 # the datasheet's electrical table and curves from a finished run of signoff/weirpipe.toml
 # make datasheet RUN="commit 1234567, make test on a clean clone"

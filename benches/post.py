@@ -9,16 +9,13 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from measure import MeasureError, inl_percent, line_fit, sigma, tagged_rows, two_point_error  # noqa: E402
 
 
-samples = tagged_rows
-
-
 def expect(rows, count, what):
     if len(rows) != count:
         raise MeasureError(f"{what}: {len(rows)} rows, expected {count}")
 
 
 def pipeline(text):
-    rows = samples(text, "sample", 3)
+    rows = tagged_rows(text, "sample", 3)
     expect(rows, 16, "pipeline")
     levels, reads = [row[1] for row in rows], [row[2] for row in rows]
     return {"worst_error_mv": 1000 * two_point_error(levels, reads),
@@ -31,7 +28,7 @@ def pedestal(text):
     Each row holds the cell, its level, the read's step from its own baseline in mV and
     the read minus cell 0's read in uV.
     """
-    rows = samples(text, "sample", 4)
+    rows = tagged_rows(text, "sample", 4)
     expect(rows, 16, "pedestal")
     level = rows[0][1]
     if any(row[1] != level for row in rows):
@@ -55,13 +52,13 @@ def paired_shift(rows, what):
 
 
 def droop(text):
-    rows = samples(text, "sample", 3)
+    rows = tagged_rows(text, "sample", 3)
     expect(rows, 3, "droop")
     return {"droop_mv": paired_shift(rows, "droop")}
 
 
 def kickback(text):
-    rows = samples(text, "sample", 3)
+    rows = tagged_rows(text, "sample", 3)
     expect(rows, 3, "kickback")
     return {"shift_mv": paired_shift(rows, "kickback")}
 

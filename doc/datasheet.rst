@@ -231,9 +231,10 @@ INL rows come from the pipeline bench, whose pointers and controls come from
 the sequencer through d_cosim.
 
 On the extracted row, a cell written during a read moves that read by about
-0.6 mV of written level for a 1 V step, because each storage node has 0.33 fF
-to rbus through its own read switch. In a capture, reads 0 to 3 overlap later
-writes. Every row holds with this in it.
+0.6 mV of written level for a 1 V step (pedestal and pipeline benches in the
+clean-clone run of commit 87ee6ca), because each storage node has 0.33 fF to
+rbus through its own read switch (signoff's extraction in ``make layout``). In
+a capture, reads 0 to 3 overlap later writes. Every row holds with this in it.
 
 Overstress and mismatch
 -----------------------
@@ -287,13 +288,14 @@ not fixed.
 
 Mismatch runs take 8 fixed-seed samples of the kit's mismatch sections. The
 pedestal spread of the 16 cells, referred to the written level, is 0.67 to
-0.97 mV (sigma over the cells, pedestal bench at tt, extracted row). The write
-driver's input offset is 0.72 to 6.78 mV and the read amplifier's 0.31 to
-4.61 mV (offsets bench at tt, schematic). Both amplifiers serve all 16 cells,
+0.97 mV (sigma over the cells, pedestal bench at tt, extracted row, ``make
+test`` of commit 07d5839). The write driver's input offset is 0.72 to 6.78 mV
+and the read amplifier's 0.31 to 4.61 mV (offsets bench at tt, schematic, same
+run). Both amplifiers serve all 16 cells,
 so their offsets move every level and every read alike and drop out of the
 pedestal spread. The switch-edge gap, the time by which the nMOS switch gate
 falls before the pMOS gate rises, is 1.104 ns at worst under mismatch at
-sf_cold (edges bench at tt and sf_cold, schematic).
+sf_cold (edges bench at tt and sf_cold, schematic, same run).
 
 Long records from the model
 ---------------------------
@@ -378,17 +380,17 @@ Layout
 
 .. figure:: cell_row.png
 
-   The drawn storage row, ``make plots`` (``layout/plot_row.py``).
+   The drawn storage row, ``make plots`` (``layout/render.py``).
 
 The storage row is 380 x 35.5 um: a dummy cell at each end, the 16 cells at a
 20 um pitch, and the precharge nMOS at the amplifier end. The write bus and the
-read bus run apart with a grounded shield between them. The extraction gives
-each storage node 0.34 fF to wbus and 0.33 fF to rbus, and nothing from wbus to
-rbus.
+read bus run apart with a grounded shield between them. The extraction in ``make
+layout`` gives each storage node 0.34 fF to wbus and 0.33 fF to rbus, and
+nothing from wbus to rbus.
 
 .. figure:: sequencer.png
 
-   The routed sequencer, ``make flow-plot`` (``flow/plot.py``).
+   The routed sequencer, ``make flow-plot`` (``layout/render.py``).
 
 The sequencer is 190.5 x 190.5 um with 95 flip-flops, and its core is 42% full
 (flow bench in ``make test`` of commit 07d5839). The other blocks of the channel are not drawn yet. Their figures

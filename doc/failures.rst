@@ -128,7 +128,7 @@ and the datasheet states the overstress.
 Writes during a read reach the read bus
 ---------------------------------------
 
-In the clean-clone CI run that the README names, on the extracted row, the
+In the clean-clone CI run of commit 87ee6ca, on the extracted row, the
 pedestal bench at tt (sample 1) read cells 0 to 3 with a 1.5 mV larger step at
 aout than cells 4 to 15, and the pipeline's reads 0 to 3
 sat about 0.5 mV low against its best-fit line, while the schematic row showed
@@ -144,13 +144,14 @@ more space between its storage-node strip and its rbus strip would reduce it.
 Sequencer in the loop left the operating point
 ----------------------------------------------
 
-The first pipeline run with the sequencer in d_cosim (tt, on the extracted row)
-printed that dynamic gmin stepping, true gmin stepping and source stepping had
-all failed, and it started from a transient operating point. Every d_cosim
-output is 0 until the first event, so pre and rst sat low at the operating
-point and the amplifier had no DC path around it there. The wrapper now sends
-pre and rst inverted and an inverting bridge turns them back, so both are high
-at the operating point as at idle, and dynamic gmin stepping completes again.
-The same run also stopped with a time reversal error from ivlng at 372 ns,
-because the clock then ran inside Icarus and ran ahead of a time step that
-ngspice rejected. The clock now comes from a digital oscillator in the deck.
+The first pipeline run with the sequencer in d_cosim (``signoff sim`` at tt on
+the extracted row, commit cca5535) printed that dynamic gmin stepping, true
+gmin stepping and source stepping had all failed, and it started from a
+transient operating point. Every d_cosim output is 0 until the first event, so
+pre and rst sat low at the operating point and the amplifier had no DC path
+around it there. The wrapper now sends pre and rst inverted and an inverting
+bridge turns them back, so both are high at the operating point as at idle, and
+dynamic gmin stepping completes again. The same run also stopped with a time
+reversal error from ivlng at 372 ns, because the clock then ran inside Icarus
+and ran ahead of a time step that ngspice rejected. The clock now comes from a
+digital oscillator in the deck.

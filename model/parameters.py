@@ -13,12 +13,9 @@ SETTLE_GAP_NS = 5.0
 VREF_V = 1.6
 
 
-rows = tagged_rows
-
-
 def storage(store_text, hold_text):
     """Cell 0's C(V) between the levels, each cell's scale, read injection, pedestal and leakage."""
-    store = rows(store_text, "store", 5)
+    store = tagged_rows(store_text, "store", 5)
     expected = len(LEVELS) + len(FULL_LEVELS) * CELLS
     if len(store) != expected:
         raise MeasureError(f"storage: {len(store)} rows, expected {expected}")
@@ -50,7 +47,7 @@ def storage(store_text, hold_text):
                    for cell in range(CELLS)]
     pedestal_v = [[low[cell][3] * 1e-6, high[cell][3] * 1e-6] for cell in range(CELLS)]
 
-    hold = rows(hold_text, "hold", 5)
+    hold = tagged_rows(hold_text, "hold", 5)
     if sorted(int(row[0]) for row in hold) != list(range(CELLS)):
         raise MeasureError("storage: the hold rows do not cover every cell once")
     leakage_a = [None] * CELLS
@@ -70,7 +67,7 @@ def _cap(cap_f, first_v, level_v, step_v=0.1):
 
 def driver(text):
     """Offsets at 1.6, 2.1 and 2.6 V, and the signed share of each 1 V step left after the window."""
-    offsets = {row[0]: row[1] * 1e-6 for row in rows(text, "driver_offset", 2)}
+    offsets = {row[0]: row[1] * 1e-6 for row in tagged_rows(text, "driver_offset", 2)}
     if sorted(offsets) != [1.6, 2.1, 2.6]:
         raise MeasureError("driver: offsets are not at 1.6, 2.1 and 2.6 V")
     residue = {}
@@ -94,7 +91,7 @@ def driver(text):
 
 def amplifier(text):
     """Cf, open-loop gain, offsets, settling time constant and the follower's quadratic transfer."""
-    reads = rows(text, "amp_read", 5)
+    reads = tagged_rows(text, "amp_read", 5)
     if len(reads) != 5 or reads[0][0] != 0:
         raise MeasureError("amplifier: five reads are needed, the first empty")
     loaded = reads[1:]
@@ -109,14 +106,14 @@ def amplifier(text):
             raise MeasureError("amplifier: rbus did not follow aout with the opposite sign")
         gains.append(-aout_uv / rbus_uv)
 
-    rest = rows(text, "amp_rest", 2)
+    rest = tagged_rows(text, "amp_rest", 2)
     if len(rest) != 1:
         raise MeasureError("amplifier: one rest line is needed")
     aout_rest_v, rbus_rest_v = rest[0]
 
     # The read rings a little at the cold corners, so the time constant is taken from the share of
     # the full-scale step left 5 ns after the charge has arrived, not from two points of the tail.
-    settle = rows(text, "amp_settle", 3)
+    settle = tagged_rows(text, "amp_settle", 3)
     if len(settle) != 1:
         raise MeasureError("amplifier: one settle line is needed")
     left_uv, step_uv = abs(settle[0][0]), abs(loaded[-1][3])
@@ -156,7 +153,7 @@ def _quadratic(x, y):
 
 def read_gain(text, tag):
     """Slope of the reads against the written levels, from lines 'tag cell level read'."""
-    found = rows(text, tag, 3)
+    found = tagged_rows(text, tag, 3)
     if len(found) < 2:
         raise MeasureError(f"{tag}: two or more reads are needed")
     slope, _ = line_fit([row[1] for row in found], [row[2] for row in found])

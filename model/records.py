@@ -12,8 +12,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from measure import MeasureError, inl_percent, line_fit  # noqa: E402
-from model.parameters import rows  # noqa: E402
+from measure import MeasureError, inl_percent, line_fit, tagged_rows  # noqa: E402
 
 CORNERS = ["tt", "ss_cold", "ff_hot", "sf_cold", "fs_hot"]
 LEVELS = 201
@@ -49,7 +48,7 @@ def simulate(corner, bench, extra=()):
 
 
 def linearity(corner):
-    found = rows(simulate(corner, "linearity_tb", [f"-Plinearity_tb.LEVELS={LEVELS}"]), "linearity", 4)
+    found = tagged_rows(simulate(corner, "linearity_tb", [f"-Plinearity_tb.LEVELS={LEVELS}"]), "linearity", 4)
     if len(found) != LEVELS:
         raise MeasureError(f"linearity at {corner}: {len(found)} reads, expected {LEVELS}")
     levels, reads = [row[2] for row in found], [row[3] for row in found]
@@ -59,7 +58,7 @@ def linearity(corner):
 
 
 def pedestal_map(corner):
-    return pedestal_table(rows(simulate(corner, "pedestal_tb"), "pedestal_map", 5), corner)
+    return pedestal_table(tagged_rows(simulate(corner, "pedestal_tb"), "pedestal_map", 5), corner)
 
 
 def pedestal_table(found, corner):

@@ -3,9 +3,9 @@
 
 module logic_tb;
 
-  localparam int HoldBits = 12;
+`include "channel_harness.svh"
+
   localparam int HoldMax = (1 << HoldBits) - 1;
-  localparam real Period = 5.0;
   localparam int HistoryDepth = 8192;
   localparam int ReportLimit = 40;
 
@@ -18,24 +18,6 @@ module logic_tb;
   localparam real GainHigh = 1.0;
 
   typedef enum {Capture, Test} mode_t;
-
-  logic                clk = 1'b0;
-  logic                reset_n;
-  logic                capture = 1'b0;
-  logic                test = 1'b0;
-  logic                toggle = 1'b0;
-  logic [HoldBits-1:0] hold_count = '0;
-  logic [15:0]         wsel, rsel;
-  logic                pre, rst, tsel, hdr, valid, busy;
-  real                 vin = 1.6, vtest = 1.6, vref = 1.6, out;
-
-  sequencer #(.HoldBits(HoldBits)) dut (.*);
-
-  weirpipe_model channel (
-    .vin(vin), .vtest(vtest), .vref(vref), .wsel(wsel), .rsel(rsel),
-    .pre(pre), .rst(rst), .tsel(tsel), .out(out));
-
-  always #(Period / 2) clk = ~clk;
 
   // failure log
   int failures = 0;
@@ -365,23 +347,6 @@ module logic_tb;
   end
 
   // stimulus
-  task automatic wait_clocks(input int count);
-    repeat (count) @(posedge clk);
-  endtask
-
-  // requests are asynchronous to clk, so they land off the grid
-  task automatic pulse_capture;
-    #1.3 capture = 1'b1;
-    wait_clocks(4);
-    #0.7 capture = 1'b0;
-  endtask
-
-  task automatic pulse_test;
-    #2.1 test = 1'b1;
-    wait_clocks(4);
-    #0.4 test = 1'b0;
-  endtask
-
   // scrambled levels over 1.6 to 2.6 V, so a wrong address shows
   task automatic set_levels(input int stride, input int start);
     for (int k = 0; k < 16; k++) begin

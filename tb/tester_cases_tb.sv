@@ -3,28 +3,12 @@
 
 module tester_cases_tb;
 
-  localparam int HoldBits = 12;
-  localparam real Period = 5.0;
+`include "channel_harness.svh"
+
   localparam int LongHold = 800;
   localparam real Level = 2.1;
 
-  logic                clk = 1'b0;
-  logic                reset_n;
-  logic                capture = 1'b0;
-  logic                test = 1'b0;
-  logic                toggle = 1'b0;
-  logic [HoldBits-1:0] hold_count = '0;
-  logic [15:0]         wsel, rsel;
-  logic                pre, rst, tsel, hdr, valid, busy;
-  real                 vin = 1.6, vtest = Level, vref = 1.6, out;
-
-  sequencer #(.HoldBits(HoldBits)) dut (.*);
-
-  weirpipe_model channel (
-    .vin(vin), .vtest(vtest), .vref(vref), .wsel(wsel), .rsel(rsel),
-    .pre(pre), .rst(rst), .tsel(tsel), .out(out));
-
-  always #(Period / 2) clk = ~clk;
+  initial vtest = Level;
 
   // Pedestals and droops are planted as per-cell offsets on vtest in each cell's own write
   // slot (mV at the written level), so their answer does not depend on the model's parameters.
@@ -48,16 +32,6 @@ module tester_cases_tb;
         if (wsel_last[k]) vtest = Level + offset_v[k + 1];
     wsel_last = wsel;
   end
-
-  task automatic wait_clocks(input int count);
-    repeat (count) @(posedge clk);
-  endtask
-
-  task automatic pulse_test;
-    #2.1 test = 1'b1;
-    wait_clocks(4);
-    #0.4 test = 1'b0;
-  endtask
 
   task automatic set_offsets(input real level, input real pedestal_scale, input real droop_scale);
     for (int k = 0; k < 16; k++)

@@ -77,10 +77,12 @@ shifters see up to 4.20 V against a 3.3 V rating at 3.6 V, which no row holds
 and which is not fixed (datasheet, Overstress and mismatch).
 
 On the extracted row, a cell written during a read moves that read by about
-0.6 mV of written level for a 1 V step, because each storage node has 0.33 fF
-to rbus through its own read switch's strips. The pedestal bench and the
-capture both read cells 0 to 3 while later cells are being written, so the
-spread and pattern rows include this. `doc/failures.rst` has the details.
+0.6 mV of written level for a 1 V step (pedestal and pipeline benches in the
+clean-clone run of 87ee6ca), because each storage node has 0.33 fF to rbus
+through its own read switch's strips (`make layout`, the drawing of every
+commit since). The pedestal bench and the capture both read cells 0 to 3 while
+later cells are being written, so the spread and pattern rows include this.
+`doc/failures.rst` has the details.
 
 The same run, timed with `/usr/bin/time` on a clean clone with an empty HOME
 and `../shared` beside it, took 29 min 5 s of wall time and 164.6 CPU minutes
@@ -299,8 +301,8 @@ did before. Three traps of ngspice 45 shaped the wrapper:
 - A clock inside Icarus lets ivlng run ahead of a time step that ngspice then
   rejects, and the run ends with a time reversal error. The clock comes from a
   digital oscillator (d_osc) instead, because an analog pulse source through a
-  bridge put four breakpoints into every 5 ns and ran 4.5 times as many time
-  points in a small test.
+  bridge put four breakpoints into every 5 ns and gave 4.5 times as many time
+  points in a one-off RC deck run by hand with ngspice 45 (not kept).
 - Every d_cosim output is 0 at the operating point. pre and rst leave the
   wrapper inverted and an inverting bridge turns them back, so both lines are
   high at the operating point, as they are at idle. With them low the operating
@@ -445,35 +447,14 @@ each cell and reads it after holds of 0.1 to 10 us
 `doc/model_pedestal_map.png`. `make model-bench CORNER=ff_hot` makes the
 parameters of one corner.
 
-| Corner | Read gain (V/V) | INL | Worst error from the line |
-|---|---|---|---|
-| tt | -0.83765 | 0.0132% | 0.132 mV |
-| ss_cold | -0.75009 | 0.0152% | 0.152 mV |
-| ff_hot | -0.94688 | 0.0298% | 0.298 mV |
-| sf_cold | -0.83359 | 0.0249% | 0.249 mV |
-| fs_hot | -0.84269 | 0.0409% | 0.409 mV |
-
-These come from `make model-linearity` in the clean clone of commit 07d5839
-after its `make test`, model only, with the parameters of the bench runs in the
-table above. The same records on commit 1c39d0d gave the same figures.
-
-The model's INL is lower than the pipeline bench's 0.059 to 0.095% on
-transistors, because the model leaves out the write-bus coupling onto reads
-and the switch lines' kickback, and its C(V) is sampled every 0.1 V.
-
-![model pedestal map](doc/model_pedestal_map.png)
-
-The picture comes from `make model-plot CORNER=ff_hot` in the same clone,
-model only, with the parameters of the ff_hot bench run above. The pedestal is
-the held level after the write minus vin, 10.28 mV at 2.6 V in every cell
-(10.03 mV at tt), because the extracted cells are alike and the run has no
-mismatch. The pMOS half of the write switch opens last and gives up its
-channel charge to the cell, so the pedestal grows from -1.9 mV at 1.6 V to
-10.4 mV at 2.6 V at ff_hot, and the model carries that slope into the read
-gain. The droop is 0.0011 mV after 10 us at ff_hot (0.011 mV at fs_hot), from the
-leakage of the hold run. The droop bench on transistors gave 0.0205 mV after 4 us, so the
-model's leakage, taken with no switch line moving, leaves out most of what the
-channel shows there.
+The datasheet (Long records from the model) gives the INL of every corner and
+the pedestal and droop of every cell from these targets, run in the clean clone
+of commit 07d5839 after its `make test`. The same records on commit 1c39d0d
+gave the same figures. The model's INL (0.013 to 0.041%) is lower than the
+pipeline bench's on transistors, because the model leaves out the write-bus
+coupling onto reads and the switch lines' kickback. Its droop comes from a hold
+run with no switch line moving and is far below the droop bench's, so the
+droop row stays with the transistors.
 
 ## Project layout
 
