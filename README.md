@@ -27,7 +27,8 @@ overstress and the mismatch figures, and the main curves.
 Every figure below comes from one `make test` run on a clean clone of commit
 07d5839 (`.ci/run`, 8 cores, empty HOME). `signoff run signoff/cell_row.toml` and
 `signoff run signoff/weirpipe.toml` both end SIGNOFF PASS, every planted fault is
-caught, and `signoff/pending` is empty. The storage row (cells, switches and
+caught, and `signoff/pending` holds only the missed stretch row read_noise,
+under a key of our own. The storage row (cells, switches and
 precharge) is the drawn `cell_row`, extracted by signoff, in every bench that
 holds it. The other blocks are schematics with junction areas, and the shifter
 row carries estimated wire loads for the switch lines that run on to the seven
