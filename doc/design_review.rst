@@ -187,5 +187,6 @@ run: the sign-off command's node renaming on the decks' ``.ic`` lines.
      - degrades CI limits
      - The drawn row landed within 150 CPU minutes of a clean-clone CI run.
        With the model bench's transistor run cut to two levels, the whole CI
-       took 164.6 CPU minutes on a clean clone of commit 07d5839.
+       took 164.6 CPU minutes on a clean clone of commit 07d5839 and 147.4
+       on commit 08112a8.
      - the timed clean-clone run in the README

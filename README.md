@@ -87,7 +87,11 @@ later cells are being written, so the spread and pattern rows include this.
 
 The same run, timed with `/usr/bin/time` on a clean clone with an empty HOME
 and `../shared` beside it, took 29 min 5 s of wall time and 164.6 CPU minutes
-(9820 s user, 55 s system) on 8 cores, within the 180 CPU minutes allowed. The
+(9820 s user, 55 s system) on 8 cores, within the 180 CPU minutes allowed.
+The last run, on commit 08112a8 (the same decks and logic, with the shared test
+harness, one render script and the pending list), gave exactly the same values
+in both configurations and took 25 min 31 s and 147.4 CPU minutes (8794 s user,
+52 s system). The
 run before it, on commit d34fbb6, did the same work with a three-level
 transistor run in the model bench and took 32 min 0 s and 182.1 CPU minutes,
 with all rows met. In the run of 07d5839 the largest shares are the 8 pedestal
