@@ -9,7 +9,6 @@ Rvin vin_source vin 1k
 Rvtest vtest_source vtest 1k
 Rvref vref_source vref 500
 Iref vdda ibias 10u
-Rref vdda ibias 10MEG
 
 * output into the next stage
 Cout out vss 2p

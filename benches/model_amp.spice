@@ -4,7 +4,6 @@
 .param cycle=100n first=50n
 Vdda vdda 0 {vdd}
 Iref vdda vbn 10u
-Rref vdda vbn 10meg
 Xbias vbn vbnc vbp vbpc vdda 0 bias
 
 Vreference reference 0 1.6

@@ -5,7 +5,6 @@ weirpipe read noise: .noise of the write, reset and transfer phases, referred to
 
 Vdda vdda 0 {vdd}
 Iref vdda vbn 10u
-Rref vdda vbn 10MEG
 Xbias vbn vbnc vbp vbpc vdda 0 bias
 
 * write path

@@ -3,7 +3,6 @@ weirpipe offsets: write driver and read amplifier input offsets at their operati
 * supply and bias
 Vdda vdda 0 {vdd}
 Iref vdda vbn 10u
-Rref vdda vbn 10meg
 Xbias vbn vbnc vbp vbpc vdda 0 bias
 
 * write driver in unity gain on wbus, vin at mid range through the mux

@@ -8,7 +8,6 @@ Vdda vdda 0 {vdd}
 Vreference vref_source 0 1.6
 Rreference vref_source vref 500
 Iref vdda vbn 10u
-Rref vdda vbn 10meg
 Xbias vbn vbnc vbp vbpc vdda 0 bias
 
 * switch lines through 200 Ohm, about a shifter output

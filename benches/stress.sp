@@ -4,7 +4,6 @@ weirpipe stress: terminal voltages of every device over one full-scale write and
 Vdda vdda 0 {vdd}
 Vddl vddl 0 {vddl}
 Iref vdda vbn 10u
-Rref vdda vbn 10meg
 Xbias vbn vbnc vbp vbpc vdda 0 bias
 
 * write path, vin stepping over the full range and back

@@ -3,7 +3,6 @@ write driver loop gain, with cell 0 on wbus and with wbus alone
 * supply and bias
 Vdda vdda 0 {vdd}
 Iref vdda vbn 10u
-Rref vdda vbn 10meg
 Xbias vbn vbnc vbp vbpc vdda 0 bias
 
 * vin at mid range through the mux, test input deselected

@@ -9,7 +9,7 @@ XMtail tail vbp vdda vdda sg13_hv_pmos w=20u l=2u m=12
 XMinput_sense fold_right sense tail tail sg13_hv_pmos w=160u l=0.4u ng=16
 XMinput_ref fold_left vref tail tail sg13_hv_pmos w=160u l=0.4u ng=16
 
-* folding sinks, 16 units (160 uA), 30 uA above the tail so no cascode starves in slew
+* folding sinks, 16 units (160 uA), 40 uA above the tail so no cascode starves in slew
 XMsink_left fold_left vbn vss vss sg13_hv_nmos w=10u l=2u m=16
 XMsink_right fold_right vbn vss vss sg13_hv_nmos w=10u l=2u m=16
 
