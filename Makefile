@@ -2,13 +2,15 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 PYTHON ?= python3
-# the kit's Python, which has the klayout module (and gdstk from PyPI)
-PYTHON_EXE ?= /opt/eda/bin/python3
+
+# the kit's Python, which has the klayout module (gdstk comes from PyPI)
+KIT_PYTHON = @test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE is not set: point it at the kit's Python, which has the klayout module"; exit 1; }
 
 .PHONY: setup pipeline test unit signoff sim sizing layout cosim plots crossings crossing-runs logic logic-reset \
         tester-cases model-bench model-linearity model-pedestal-map model-plot flow flow-plot datasheet clean FORCE
 
 setup:
+	$(KIT_PYTHON)
 	@for tool in ngspice signoff $(PYTHON) $(PYTHON_EXE) patch iverilog vvp; do \
 	  command -v $$tool >/dev/null || { echo "missing: $$tool"; exit 1; }; done
 	@test -d "$$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice" || { echo "PDK_ROOT has no ihp-sg13g2"; exit 1; }
@@ -97,6 +99,7 @@ sizing:
 # the drawn row, then Magic's extraction of it with XMj's second diffusion put back (layout/junctions.py),
 # which is the netlist that signoff/cell_row.toml simulates
 layout:
+	$(KIT_PYTHON)
 	$(PYTHON_EXE) layout/cell_row.py
 	signoff extract signoff/cell_row.toml cell_row --to build/magic -D junctions=
 	$(PYTHON) layout/junctions.py build/magic/cell_row.spice build/extracted/cell_row.junctions.spice
