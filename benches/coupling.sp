@@ -1,14 +1,16 @@
 cell_row coupling: charge that a 1 V write-bus step puts onto a read bus held at vref, referred to the written level
 * The extracted row alone. Switch lines swing between vss and {vdd} through 200 Ohm. Every cell is
 * first read to vref, cell 0 is written to 2.6 V and read, and once its read has settled wbus steps
-* from 2.6 to 1.6 V in 1 ns. The charge into the source that holds rbus (the amplifier's virtual
-* ground) over the step, divided by the charge that the read of the 1 V level moved, is the error in
-* mV of written level for a 1 V step.
+* twice in 1 ns. The first step (2.6 to 1.6 V at 110 ns) writes no cell. For the second (1.6 to
+* 2.6 V at 165 ns) cell 1's write switch closes at 155 ns and opens at 185 ns, so cell 1's storage
+* node follows wbus as in a write slot. The charge into the source that holds rbus (the amplifier's
+* virtual ground) over each step, divided by the charge that the read of the 1 V level moved, is
+* the error in mV of written level for a 1 V step.
 
 Vdda vdda 0 {vdd}
 Vvref vref 0 1.6
 Vhold rbus 0 1.6
-Vw wbus_source 0 pwl(0 2.6 110n 2.6 111n 1.6)
+Vw wbus_source 0 pwl(0 2.6 110n 2.6 111n 1.6 165n 1.6 166n 2.6)
 Rw wbus_source wbus 10
 Rpresw presw 0 200
 
@@ -22,10 +24,15 @@ Rwswb0 wswb0_source wswb0 200
 Rrsw0 rsw0_source rsw0 200
 Rrswb0 rswb0_source rswb0 200
 
-* cells 1 to 15: read to vref until 20 ns, then held with both switches open
+* cell 1: read to vref, then written across the second step
+Vwsw1 wsw1_source 0 pwl(0 0 155n 0 155.2n {vdd} 185n {vdd} 185.2n 0)
+Vwswb1 wswb1_source 0 pwl(0 {vdd} 155n {vdd} 155.2n 0 186n 0 186.2n {vdd})
+Rwsw1 wsw1_source wsw1 200
+Rwswb1 wswb1_source wswb1 200
+
+* read lines of cells 1 to 15 (read to vref until 20 ns) and write lines of cells 2 to 15
 Vreset reset 0 pwl(0 {vdd} 20n {vdd} 20.2n 0)
 Vresetb resetb 0 pwl(0 0 21n 0 21.2n {vdd})
-Rwsw1 wsw1 0 200
 Rwsw2 wsw2 0 200
 Rwsw3 wsw3 0 200
 Rwsw4 wsw4 0 200
@@ -40,7 +47,6 @@ Rwsw12 wsw12 0 200
 Rwsw13 wsw13 0 200
 Rwsw14 wsw14 0 200
 Rwsw15 wsw15 0 200
-Rwswb1 wswb1 vdda 200
 Rwswb2 wswb2 vdda 200
 Rwswb3 wswb3 vdda 200
 Rwswb4 wswb4 vdda 200
@@ -97,12 +103,15 @@ Xrow wbus rbus vref presw
 .control
 set num_threads=1
 save i(vhold)
-tran 0.05n 160n 0 0.05n
+tran 0.05n 215n 0 0.05n
 meas tran read_charge integ i(vhold) from=55n to=105n
-meas tran step_charge integ i(vhold) from=105n to=160n
+meas tran step_charge integ i(vhold) from=105n to=150n
+meas tran write_charge integ i(vhold) from=150n to=215n
 let read_fc = 1e15 * abs(read_charge)
 let error_mv = 1000 * abs(step_charge / read_charge)
+let write_during_read_mv = 1000 * abs(write_charge / read_charge)
 echo "read_fc = $&read_fc"
 echo "error_mv = $&error_mv"
+echo "write_during_read_mv = $&write_during_read_mv"
 .endc
 .end

@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
-"""Post script of the coupling bench: the extracted couplings of the write bus, in fF.
+"""Post script of the coupling bench: the extracted couplings of the buses, in fF.
 
 Reads cell_row's capacitors from $SIGNOFF_NETLIST and prints wbus to rbus, wbus to the storage
-node being read (cell 0) and the largest wbus to a held storage node (cells 1 to 15).
+node being read (cell 0), the largest wbus to a held storage node (cells 1 to 15) and the largest
+storage node to rbus, which carries a write that lands during a read.
 """
 
 import os
@@ -40,12 +41,14 @@ def couplings(text):
     def femto(a, b):
         return farads[frozenset((a, b))] * 1e15
 
-    held = [f"xc{cell}_sn" for cell in range(1, 16)]
-    if not any(net in pair for pair in farads for net in held + ["xc0_sn"]):
-        raise ValueError("no storage node xcK_sn among the capacitors")
+    nodes = [f"xc{cell}_sn" for cell in range(16)]
+    missing = [net for net in nodes if not any(net in pair for pair in farads)]
+    if missing:
+        raise ValueError(f"no capacitor on the storage node {', '.join(missing)}")
     return {"wbus_rbus_ff": femto("wbus", "rbus"),
-            "wbus_sn_read_ff": femto("wbus", "xc0_sn"),
-            "wbus_sn_held_ff": max(femto("wbus", net) for net in held)}
+            "wbus_sn_read_ff": femto("wbus", nodes[0]),
+            "wbus_sn_held_ff": max(femto("wbus", net) for net in nodes[1:]),
+            "rbus_sn_ff": max(femto("rbus", net) for net in nodes)}
 
 
 def main():

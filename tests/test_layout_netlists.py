@@ -12,7 +12,10 @@ C1 xc0_sn wbus 3e-16
 C2 wbus xc0_sn 4e-17
 C3 wbus xc5_sn 5e-16
 C4 wbus xc9_sn 7e-16
-.ends
+C5 rbus xc3_sn 2.5e-16
+C6 xc12_sn rbus 4e-16
+C7 rbus xc12_sn 1e-17
+""" + "".join(f"C{100 + cell} xc{cell}_sn vss 1.78e-14\n" for cell in range(16)) + """.ends
 """
 
 
@@ -44,10 +47,16 @@ class Couplings(unittest.TestCase):
         swapped = MAGIC.replace("xc5_sn 5e-16", "xc5_sn 9e-16")
         self.assertAlmostEqual(coupling_caps.couplings(swapped)["wbus_sn_held_ff"], 0.9, places=6)
 
+    def test_worst_read_bus_node_either_order(self):
+        self.assertAlmostEqual(coupling_caps.couplings(MAGIC)["rbus_sn_ff"], 0.41, places=6)
+        swapped = MAGIC.replace("xc3_sn 2.5e-16", "xc3_sn 6e-16")
+        self.assertAlmostEqual(coupling_caps.couplings(swapped)["rbus_sn_ff"], 0.6, places=6)
+
     def test_missing_or_garbled(self):
         for text in ("", MAGIC.replace("cell_row", "other_row"),
                      "\n".join(line for line in MAGIC.splitlines() if not line.startswith("C")),
-                     MAGIC.replace("7e-16", "seven")):
+                     MAGIC.replace("7e-16", "seven"),
+                     MAGIC.replace("xc15_sn vss", "xc15_gate vss")):
             with self.assertRaises(ValueError):
                 coupling_caps.couplings(text)
 
