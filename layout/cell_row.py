@@ -6,9 +6,11 @@ switch-line edge (y = TOP), where every switch line ends on Metal3.
 
 A column, bottom to top: ptap rail R0 (vss), the compensating junction XMj, the sn hub, the storage
 gate XMs, ptap rail R1 (vss), the read band (nMOS, pMOS in its n-well, vdda rail on Metal2), a vss guard, the
-Metal2 bus bundle rbus / shield (vss) / wbus, the write band (vdda rail, pMOS in its n-well, nMOS),
-and the switch lines on Metal3 up to the top edge. sn crosses the bundle once, on Metal1, through a
-gap in the vss Metal1 that lies under the shield.
+Metal2 bus bundle rbus / shield (vss) / wbus, a second vss guard, the write band (vdda rail, pMOS in
+its n-well, nMOS), and the switch lines on Metal3 up to the top edge. sn crosses the bundle once, on
+Metal1, through a gap in the vss Metal1 that lies under the shield. Every switch has a vss fence on
+Metal1 over its gate, between its sn strip and its bus strip, and sn and the bus are contacted at
+opposite ends of the gate.
 """
 
 import os
@@ -30,14 +32,15 @@ ACTIV, POLY, CONT, M1, M2, VIA1, VIA2, M3, NWELL, TGO = (1, 0), (5, 0), (6, 0), 
 PITCH, CELLS, LEFT = 20.0, 16, 3.0           # cell pitch, cells, left margin
 PRE_W, RIGHT = 14.0, 3.0                     # precharge column and right margin
 WIDTH = LEFT + (CELLS + 2) * PITCH + PRE_W + RIGHT
-TOP = 35.5
+TOP = 36.15
 R0, R1 = 0.5, 24.0                           # bottom of the two ptap rails (0.78 um of Activ)
 RBUS, SHIELD, WBUS = 29.25, 30.25, 31.25     # centre lines of the 0.5 um Metal2 buses
-VDD_R, VDD_W = 27.9, 32.1                    # centre lines of the 0.4 um vdda rails
-GUARD = 28.6                                 # centre line of the 0.3 um vss guard between vdda and rbus
-OY_R, OY_W = 26.1, 32.8                      # bottom of the read and write switch Activ
+VDD_R, VDD_W = 27.9, 32.75                   # centre lines of the 0.4 um vdda rails
+# centre lines of the 0.3 um vss guards between vdda and each bus, 0.4 um from wbus to limit the driver's load
+GUARD, GUARD_W = 28.6, 32.05
+OY_R, OY_W = 26.1, 33.45                     # bottom of the read and write switch Activ
 SN_X = 13.5                                  # the storage node's riser, Metal2 over XMs, Metal1 above
-SN_R, SN_W = 25.35, 34.55                    # centre lines of the sn bars under the read and over the write switches
+SN_R, SN_W = 25.65, 35.2                     # centre lines of the sn bars under the read and over the write switches
 
 
 def pcells():
@@ -100,6 +103,14 @@ def stub(x, y1, y2, via_at=None):
         via1(x, via_at)
 
 
+def fence(x1, x2, y, leg_x, leg_to):
+    """A 0.16 um vss line over a switch gate from x1 to x2, and its leg at leg_x to the guard at leg_to."""
+    rect(M1, min(x1, leg_x - 0.08), y - 0.08, max(x2, leg_x + 0.08), y + 0.08)
+    rect(M1, leg_x - 0.08, min(y - 0.08, leg_to), leg_x + 0.08, max(y + 0.08, leg_to))
+    square(M1, leg_x, leg_to, 0.3)
+    via1(leg_x, leg_to)
+
+
 def label(layer, x1, y1, x2, y2, text):
     rect((layer[0], 2), x1, y1, x2, y2)
     top.add(gdstk.Label(text, ((x1 + x2) / 2, (y1 + y2) / 2), layer=layer[0], texttype=25))
@@ -131,20 +142,27 @@ def column(x0, dummy=False):
     place("p4", x0 + 10.0, OY_R, rotate=True)
     place("ntap", x0 + 10.8, OY_R)
     rect(NWELL, x0 + 5.3, OY_R - 0.62, x0 + 12.42, OY_R + 1.8)
-    gate(x0 + 1.75, OY_R + 0.64, x0 + 2.4)
+    gate(x0 + 1.45, OY_R + 0.64, x0 + 2.4)
     gate(x0 + 5.18, OY_R + 0.59, x0 + 5.9)
-    rect(M1, x0 + 3.2, SN_R - 0.15, x0 + SN_X + 0.15, SN_R + 0.15)
-    stub(x0 + 3.35, SN_R, OY_R + 0.23)
-    stub(x0 + 7.15, SN_R, OY_R + 0.23)
-    stub(x0 + 3.35, OY_R + 1.05, RBUS + 0.2, None if dummy else RBUS)
-    stub(x0 + 8.65, OY_R + 0.95, RBUS + 0.2, None if dummy else RBUS)
+    rect(M1, x0 + 4.2, SN_R - 0.1, x0 + SN_X + 0.15, SN_R + 0.1)
+    stub(x0 + 4.35, SN_R, OY_R + 0.23)
+    stub(x0 + 9.85, SN_R, OY_R + 0.23)
+    stub(x0 + 2.65, OY_R + 1.05, RBUS + 0.2, None if dummy else RBUS)
+    stub(x0 + 6.15, OY_R + 0.95, RBUS + 0.2, None if dummy else RBUS)
     stub(x0 + 11.3, OY_R + 0.9, VDD_R + 0.2, VDD_R)
-    # the ties to vss of the guard under rbus and of the shield: a Metal1 strap from R1 to the Metal1 under the shield
+    # Fences between the sn and bus strips, tied to the guards past the gate contacts. Each fence sits
+    # 0.05 um toward the bus strip from the middle of its gap, and the sn bars and riser are 0.2 um
+    # wide, so the fences add no wire capacitance to sn (17.8 fF in all).
+    fence(x0 + 1.91, x0 + 4.7, OY_R + 0.69, x0 + 1.91, GUARD)
+    fence(x0 + 5.7, x0 + 10.43, OY_R + 0.64, x0 + 10.43, GUARD)
+    # the ties to vss of the guards and of the shield: a Metal1 strap from R1 past the Metal1 under the shield
     stub(x0 + 16.0, R1 + 0.3, SHIELD)
     via1(x0 + 16.0, GUARD)
     via1(x0 + 16.0, SHIELD)
+    stub(x0 + 16.0, SHIELD, GUARD_W + 0.15, GUARD_W)
     # sn riser on Metal1 across the bundle to the bar over the write switches
-    rect(M1, x0 + SN_X - 0.15, SN_R - 0.15, x0 + SN_X + 0.15, SN_W + 0.15)
+    square(M1, x0 + SN_X, SN_R, 0.3)
+    rect(M1, x0 + SN_X - 0.1, SN_R, x0 + SN_X + 0.1, SN_W + 0.1)
     # write band: pMOS (with its n-well tie on the left) and nMOS, wbus on the lower strips, sn on the upper
     place("ntap", x0 + 1.0, OY_W)
     place("p4", x0 + 6.9, OY_W, rotate=True)
@@ -153,20 +171,23 @@ def column(x0, dummy=False):
     gate(x0 + 7.58, OY_W + 0.59, x0 + 7.0)
     gate(x0 + 11.46, OY_W + 0.64, x0 + 11.0)
     stub(x0 + 1.5, OY_W + 0.1, VDD_W - 0.2, VDD_W)
-    stub(x0 + 5.65, OY_W + 0.07, WBUS - 0.2, None if dummy else WBUS)
-    stub(x0 + 9.35, OY_W + 0.07, WBUS - 0.2, None if dummy else WBUS)
-    stub(x0 + 3.45, OY_W + 0.95, SN_W)
-    stub(x0 + 10.45, OY_W + 1.05, SN_W)
-    rect(M1, x0 + 3.3, SN_W - 0.15, x0 + SN_X + 0.15, SN_W + 0.15)
-    lines = {"rsw": (1.75, OY_R + 0.64), "rswb": (5.18, OY_R + 0.59), "wswb": (7.58, OY_W + 0.59), "wsw": (11.46, OY_W + 0.64)}
+    stub(x0 + 3.05, OY_W + 0.07, WBUS - 0.2, None if dummy else WBUS)
+    stub(x0 + 9.05, OY_W + 0.07, WBUS - 0.2, None if dummy else WBUS)
+    stub(x0 + 6.75, OY_W + 0.95, SN_W)
+    stub(x0 + 10.75, OY_W + 1.05, SN_W)
+    rect(M1, x0 + 6.6, SN_W - 0.1, x0 + SN_X + 0.1, SN_W + 0.1)
+    # fences between the wbus and sn strips
+    fence(x0 + 2.43, x0 + 7.2, OY_W + 0.54, x0 + 2.43, GUARD_W)
+    fence(x0 + 8.28, x0 + 11.08, OY_W + 0.59, x0 + 8.28, GUARD_W)
+    lines = {"rsw": (1.45, OY_R + 0.64), "rswb": (5.18, OY_R + 0.59), "wswb": (7.58, OY_W + 0.59), "wsw": (11.46, OY_W + 0.64)}
     for x, y in lines.values():
         line(x0 + x, y)
     if dummy:
         # every terminal on vss: sn to the storage gate's source, gates and drains to sn
         rect(M1, x0 + 4.73, 12.1, x0 + 5.3, 12.73)
         rect(M1, x0 + 4.73, 12.1, x0 + 4.89, 13.5)
-        rect(M1, x0 + 1.57, SN_R - 0.15, x0 + 1.93, OY_R + 0.8)
-        rect(M1, x0 + 1.57, SN_R - 0.15, x0 + 3.3, SN_R + 0.15)
+        rect(M1, x0 + 1.27, SN_R - 0.15, x0 + 1.63, OY_R + 0.8)
+        rect(M1, x0 + 1.27, SN_R - 0.15, x0 + 4.3, SN_R + 0.15)
         rect(M1, x0 + 5.0, SN_R, x0 + 5.36, OY_R + 0.7)
         stub(x0 + 3.35, OY_R, OY_R + 1.3)
         stub(x0 + 8.65, OY_R, OY_R + 1.2)
@@ -182,12 +203,12 @@ def main():
     place("ptap", 0.3, R1)
     for y in (R0, R1):
         rect(M1, 0.3, y + 0.09, WIDTH - 0.3, y + 0.69)
-    for y, width in ((RBUS, 0.5), (SHIELD, 0.5), (WBUS, 0.5), (VDD_R, 0.4), (VDD_W, 0.4), (GUARD, 0.3)):
+    for y, width in ((RBUS, 0.5), (SHIELD, 0.5), (WBUS, 0.5), (VDD_R, 0.4), (VDD_W, 0.4), (GUARD, 0.3), (GUARD_W, 0.3)):
         rect(M2, 0, y - width / 2, WIDTH, y + width / 2)
     rect(TGO, 0, 0.1, WIDTH, TOP - 0.1)
     # Metal1 on vss under the shield closes the gap between the bands but where sn crosses
     risers = [LEFT + i * PITCH + SN_X for i in range(CELLS + 2)]
-    ends = [0.3, *(x + side for x in risers for side in (-0.45, 0.45)), WIDTH - 0.3]
+    ends = [0.3, *(x + side for x in risers for side in (-0.6, 0.6)), WIDTH - 0.3]
     for x1, x2 in zip(ends[::2], ends[1::2]):
         rect(M1, x1, SHIELD - 0.45, x2, SHIELD + 0.45)
     # ends: R0, R1 and the Metal1 under the shield joined, and the two vdda rails joined on Metal3
