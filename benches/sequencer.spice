@@ -1,7 +1,7 @@
 * the sequencer in the loop: Icarus through d_cosim, with bridges whose delays and levels are set here
-* Writes start at 38 ns, on the seventh clock edge after the capture request, and reads
-* follow 25 ns later. The pointers reach the stdcell buffers 0.5 ns after each edge.
-.param write_start=38n read_start=63n
+* Writes start at 39 ns, 1.5 ns after the seventh clock edge from the capture request, and
+* reads follow 25 ns later.
+.param write_start=39n read_start=64n
 .csparam write_start={write_start}
 .csparam read_start={read_start}
 
@@ -19,11 +19,14 @@ Arequests [reset_source capture_source] [reset_n capture] request_bridge
 .model request_bridge adc_bridge in_low={vddl/2} in_high={vddl/2} rise_delay=0.1n fall_delay=0.1n
 
 * one input and one output vector, in the order of the ports of tb/sequencer_cosim.sv
+* The outputs leave 1.5 ns after a clock edge, more than the 1 ns largest time step. With a
+* shorter delay, an output that Icarus makes inside a step truncates that step, and when the
+* retry is cut short again it ends before Icarus's time, which ngspice 45 stops on.
 Asequencer [clock reset_n capture]
 + [wsel15 wsel14 wsel13 wsel12 wsel11 wsel10 wsel9 wsel8 wsel7 wsel6 wsel5 wsel4 wsel3 wsel2 wsel1 wsel0
 +  rsel15 rsel14 rsel13 rsel12 rsel11 rsel10 rsel9 rsel8 rsel7 rsel6 rsel5 rsel4 rsel3 rsel2 rsel1 rsel0
 +  pre_b rst_b tsel hdr valid busy] sequencer
-.model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer_cosim.vvp"] delay=0.5n
+.model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer_cosim.vvp"] delay=1.5n
 
 * logic levels into the pointer buffers, with 0.2 ns edges
 Alines [wsel0 wsel1 wsel2 wsel3 wsel4 wsel5 wsel6 wsel7 wsel8 wsel9 wsel10 wsel11 wsel12 wsel13 wsel14 wsel15
