@@ -1,4 +1,4 @@
-* write driver: two-stage Miller amplifier, unity gain onto wbus
+* write driver: two-stage amplifier with buffered Miller compensation, unity gain onto wbus
 .subckt write_driver in fb out vbn vdda vss
 
 * tail 110 uA and output sink 330 uA from unit sinks on vbn, for 0.24 V/ns of falling
@@ -19,17 +19,35 @@ XMsinkc out sinkcasc sink vss sg13_hv_nmos w=10u l=0.6u m=10
 XMin stage1 in tail vss sg13_hv_nmos w=10u l=1u
 XMfb mirror fb tail vss sg13_hv_nmos w=10u l=1u
 
-* mirror load, a sixth of the output device for zero systematic offset
-XMload mirror mirror vdda vdda sg13_hv_pmos w=20u l=0.5u
-XMload1 stage1 mirror vdda vdda sg13_hv_pmos w=20u l=0.5u
+* mirror load, carrying the pair's 55 uA and the replica's 110 uA at the output device's
+* current per W/L for zero systematic offset, 0.75 um long so that its mismatch does not rule
+* the driver's offset
+XMload mirror mirror vdda vdda sg13_hv_pmos w=30u l=0.75u m=3
+XMload1 stage1 mirror vdda vdda sg13_hv_pmos w=30u l=0.75u m=3
 
 * output stage, wide for 0.4 V of headroom at 2.6 V out and 3.0 V supply
-XMout out stage1 vdda vdda sg13_hv_pmos w=20u l=0.5u m=6
+* Two fingers a device share one drain, which halves the junction from out to the n-well on vdda.
+XMout out stage1 vdda vdda sg13_hv_pmos w=20u l=0.5u ng=2 m=6
 
-* Miller capacitor, 0.3 pF, and a 1.6 kOhm nulling resistor (about 3/gm of the
-* output device) that puts the zero in the left half plane
-XRz stage1 comp vss rppd w=1u l=6u b=0
-XCc comp out cap_cmim w=14u l=14u
+* Miller capacitor, returned to stage1 through a common-gate buffer
+* Tied to stage1 itself, Cc held the output gate to out, so a step on vdda moved the output
+* device's Vsg and wbus followed vdda at 40 MHz to -12 dB. With the buffer, stage1 sees
+* mostly the output gate's capacitance to vdda and follows the supply. Cc is 0.38 pF because
+* it also holds wbus to the buffer's low-impedance source during a supply edge.
+XCc comp out cap_cmim w=16u l=16u
+
+* buffer, 110 uA so it stays on through a full-scale rising step, narrow because its drain
+* capacitance on stage1 is to vss and lets stage1 lag the supply
+XMbuffer stage1 sinkcasc comp vss sg13_hv_nmos w=10u l=0.6u
+XMbuffer_casc comp tailcasc buffer_sink vss sg13_hv_nmos w=10u l=0.6u m=5
+XMbuffer_sink buffer_sink vbn vss vss sg13_hv_nmos w=10u l=2u m=11
+
+* Replica of the buffer on the mirror side. Its current comes back into stage1 through the
+* mirror, so the buffer needs no source of its own, and a kick on vbn or on the cascode lines
+* moves both sides alike. Both sinks are cascoded to keep the swing of comp off vbn.
+XMreplica mirror sinkcasc replica vss sg13_hv_nmos w=10u l=0.6u
+XMreplica_casc replica tailcasc replica_sink vss sg13_hv_nmos w=10u l=0.6u m=5
+XMreplica_sink replica_sink vbn vss vss sg13_hv_nmos w=10u l=2u m=11
 
 * cascode lines, 30 uA
 XMbiasn pbias vbn vss vss sg13_hv_nmos w=10u l=2u
