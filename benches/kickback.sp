@@ -1,7 +1,14 @@
-weirpipe kickback: reads of three levels with and without a square on the logic supply during write and hold
+weirpipe kickback: reads of three levels with and without a square on the logic supply, and on the analog supply, during write and hold
 .include $ROOT/benches/channel.spice
 
 .param kick=0
+
+* The analog supply pass runs only with supply_square=1. Its square goes on the Vdda source
+* itself because a source in series with Vdda stalls the operating point's gmin stepping.
+.param supply_square=0
+.csparam supply_pass={supply_square}
+.csparam supply_low={vdd}
+.csparam supply_high={vdd+0.01}
 
 * 100 mV peak to peak at 40 MHz through write and hold, falling as each write switch opens, silent during the reads
 Vddl vddl_quiet 0 {vddl}
@@ -47,6 +54,28 @@ foreach level 1.6 2.1 2.6
   let shift_uv = 1e6*(noisy - quiet)
   echo "sample $level $&quiet $&shift_uv"
   let cell = cell + 1
+end
+
+* 10 mV peak to peak on vdda, with the timing of the logic supply's square
+if supply_pass > 0
+  echo "passes 3"
+  alterparam kick=0
+  reset
+  alter @vdda[pulse] = [ $&supply_low $&supply_high 7.5n 0.5n 0.5n 12n 25n 6 ]
+  tran 1n 455n
+  linearize v(out)
+  echo "level, read with quiet supplies, and the read with the analog supply square minus it in uV"
+  let cell = 0
+  foreach level 1.6 2.1 2.6
+    let index = 249 + 100*cell
+    let quiet = {$quiet_plot}.v(out)[$&index]
+    let noisy = v(out)[$&index]
+    let shift_uv = 1e6*(noisy - quiet)
+    echo "supply $level $&quiet $&shift_uv"
+    let cell = cell + 1
+  end
+else
+  echo "passes 2"
 end
 .endc
 .end

@@ -58,9 +58,21 @@ def droop(text):
 
 
 def kickback(text):
+    """The logic supply's shift, and the analog supply's where the deck ran its third pass."""
     rows = tagged_rows(text, "sample", 3)
     expect(rows, 3, "kickback")
-    return {"shift_mv": paired_shift(rows, "kickback")}
+    figures = {"shift_mv": paired_shift(rows, "kickback")}
+    passes = tagged_rows(text, "passes", 1)
+    expect(passes, 1, "kickback passes")
+    if passes[0][0] == 3:
+        supply = tagged_rows(text, "supply", 3)
+        expect(supply, 3, "kickback analog supply")
+        if [row[:2] for row in supply] != [row[:2] for row in rows]:
+            raise MeasureError("kickback: the analog supply pass has other levels or quiet reads")
+        figures["vdda_shift_mv"] = paired_shift(supply, "kickback analog supply")
+    elif passes[0][0] != 2:
+        raise MeasureError(f"kickback: {passes[0][0]:g} passes")
+    return figures
 
 
 BENCHES = {"pipeline": pipeline, "pedestal": pedestal, "droop": droop, "kickback": kickback}

@@ -97,13 +97,21 @@ class Pedestal(unittest.TestCase):
             post.pedestal("\n".join(pedestal_log([0.0] * 16).splitlines()[:15]))
 
 
-def paired_log(shifts, gain=0.8):
+def paired_log(shifts, gain=0.8, tag="sample"):
     """Level, first read and the second read minus the first in uV, for shifts of written level."""
     lines = []
     for level, shift in zip((1.6, 2.1, 2.6), shifts):
         first = 1.6 - gain * (level - 1.6)
-        lines.append(f"sample {level} {first:.6f} {-1e6 * gain * shift:.6g}")
+        lines.append(f"{tag} {level} {first:.6f} {-1e6 * gain * shift:.6g}")
     return "\n".join(lines) + "\n"
+
+
+def kickback_log(shifts, supply_shifts=None, gain=0.8):
+    """The kickback deck's log: the logic supply pass, then the analog supply pass if it ran."""
+    text = paired_log(shifts, gain)
+    if supply_shifts is None:
+        return text + "passes 2\n"
+    return text + "passes 3\n" + paired_log(supply_shifts, gain, tag="supply")
 
 
 class Paired(unittest.TestCase):
@@ -119,8 +127,10 @@ class Paired(unittest.TestCase):
         self.assertAlmostEqual(post.droop(paired_log([0, 1e-6, 0]))["droop_mv"], 0.001, delta=1e-6)
 
     def test_worst_either_order(self):
-        self.assertAlmostEqual(post.kickback(paired_log([0.0003, -0.0007, 0]))["shift_mv"], 0.7, delta=0.0001)
-        self.assertAlmostEqual(post.kickback(paired_log([-0.0007, 0.0003, 0]))["shift_mv"], 0.7, delta=0.0001)
+        self.assertAlmostEqual(post.kickback(kickback_log([0.0003, -0.0007, 0]))["shift_mv"], 0.7,
+                               delta=0.0001)
+        self.assertAlmostEqual(post.kickback(kickback_log([-0.0007, 0.0003, 0]))["shift_mv"], 0.7,
+                               delta=0.0001)
 
     def test_short(self):
         with self.assertRaises(MeasureError):
@@ -128,7 +138,60 @@ class Paired(unittest.TestCase):
 
     def test_garbled(self):
         with self.assertRaises(MeasureError):
-            post.kickback(paired_log([0, 0, 0]).replace("sample 2.1 ", "sample 2.1 x "))
+            post.kickback(kickback_log([0, 0, 0]).replace("sample 2.1 ", "sample 2.1 x "))
+
+
+class AnalogSupply(unittest.TestCase):
+    def test_two_passes_give_no_supply_figure(self):
+        figures = post.kickback(kickback_log([0.0001, 0, 0]))
+        self.assertNotIn("vdda_shift_mv", figures)
+
+    def test_known_shift(self):
+        figures = post.kickback(kickback_log([0.0001, 0, 0], [0.0002, -0.0006, 0.0004]))
+        self.assertAlmostEqual(figures["vdda_shift_mv"], 0.6, delta=0.0001)
+        self.assertAlmostEqual(figures["shift_mv"], 0.1, delta=0.0001)
+
+    def test_referred_by_gain(self):
+        figures = post.kickback(kickback_log([0, 0, 0], [0.0002, -0.0006, 0.0004], gain=0.4))
+        self.assertAlmostEqual(figures["vdda_shift_mv"], 0.6, delta=0.0001)
+
+    def test_worst_either_order(self):
+        for shifts in ([0.0009, -0.0003, 0], [-0.0003, 0.0009, 0], [0, -0.0003, -0.0009]):
+            figures = post.kickback(kickback_log([0, 0, 0], shifts))
+            self.assertAlmostEqual(figures["vdda_shift_mv"], 0.9, delta=0.0001)
+
+    def test_supply_figure_apart_from_the_logic_one(self):
+        figures = post.kickback(kickback_log([0.0005, 0, 0], [0, 0, 0.002]))
+        self.assertAlmostEqual(figures["shift_mv"], 0.5, delta=0.0001)
+        self.assertAlmostEqual(figures["vdda_shift_mv"], 2.0, delta=0.0001)
+
+    def test_third_pass_missing(self):
+        text = kickback_log([0, 0, 0], [0, 0, 0])
+        with self.assertRaises(MeasureError):
+            post.kickback("\n".join(line for line in text.splitlines() if not line.startswith("supply")))
+        with self.assertRaises(MeasureError):
+            post.kickback("\n".join(text.splitlines()[:-1]))
+
+    def test_pass_count_missing_or_wrong(self):
+        text = kickback_log([0, 0, 0], [0, 0, 0])
+        with self.assertRaises(MeasureError):
+            post.kickback(text.replace("passes 3\n", ""))
+        with self.assertRaises(MeasureError):
+            post.kickback(text.replace("passes 3", "passes 4"))
+        with self.assertRaises(MeasureError):
+            post.kickback(text.replace("passes 3", "passes three"))
+
+    def test_other_levels(self):
+        text = kickback_log([0, 0, 0], [0, 0, 0])
+        with self.assertRaises(MeasureError):
+            post.kickback(text.replace("supply 2.1 ", "supply 2.2 "))
+
+    def test_garbled(self):
+        text = kickback_log([0, 0, 0], [0, 0, 0])
+        with self.assertRaises(MeasureError):
+            post.kickback(text.replace("supply 2.6 ", "supply 2.6 nan "))
+        with self.assertRaises(MeasureError):
+            post.kickback(text.replace("supply 2.6 ", "supply 2.6 x "))
 
 
 class RecordedRun(unittest.TestCase):
