@@ -201,6 +201,13 @@ class RecordedRun(unittest.TestCase):
         self.assertAlmostEqual(figures["worst_error_mv"], 0.934, delta=0.001)
         self.assertAlmostEqual(figures["inl_pct"], 0.0618, delta=0.0001)
 
+    def test_kickback_at_tt_with_the_analog_supply_pass(self):
+        # 511 uV at out for the 1.6 V level, over the reads' slope of 0.837 V/V
+        text = (Path(__file__).parent / "cases" / "kickback_tt.log").read_text()
+        figures = post.kickback(text)
+        self.assertAlmostEqual(figures["shift_mv"], 0.01019, delta=0.00001)
+        self.assertAlmostEqual(figures["vdda_shift_mv"], 0.6108, delta=0.0001)
+
 
 class Command(unittest.TestCase):
     def test_missing_log_fails(self):
