@@ -3,9 +3,9 @@ weirpipe kickback: reads of three levels with and without a square on the logic 
 
 .param kick=0
 
-* The analog supply pass runs only with supply_square=1. Its square goes on the Vdda source
-* itself because a source in series with Vdda stalls the operating point's gmin stepping.
-.param supply_square=0
+* The analog supply pass can be left out with supply_square=0. Its square goes on the Vdda
+* source itself because a source in series with Vdda stalls the operating point's gmin stepping.
+.param supply_square=1
 .csparam supply_pass={supply_square}
 .csparam supply_low={vdd}
 .csparam supply_high={vdd+0.01}
