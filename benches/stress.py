@@ -23,6 +23,7 @@ CLASSES = {
     "sg13g2_lv_pmos_psp_rf": "lv_pmos",
 }
 ORDER = ["hv_nmos", "hv_pmos", "lv_nmos", "lv_pmos"]
+POLARITY = {"hv_nmos": "nmos", "lv_nmos": "nmos", "hv_pmos": "pmos", "lv_pmos": "pmos"}
 
 # The HV gate rating holds from these lengths up (SG13G2 Process Specification, sections 2.4
 # and 2.5), so shorter HV devices are also reported on their own.
@@ -34,6 +35,15 @@ PAIRS = {
     "vds": [("drain", "source")],
     "junction": [("drain", "bulk"), ("source", "bulk")],
 }
+# forward bias of each diffusion against its bulk, so a positive value injects
+FORWARD = {"nmos": [("bulk", "drain"), ("bulk", "source")],
+           "pmos": [("drain", "bulk"), ("source", "bulk")]}
+
+# The deck runs its shifters twice, and every top-level instance of the second set ends in
+# _ramp. Both sets must be there.
+SHIFTER = "level_shifter"
+EDGES = [("_ramp", "0.5 ns edge"), ("", "buffer edge")]
+
 NUMBERED = re.compile(r"^\s*\d+\s*:\s?(.*)$")
 GROUND = ("0", "gnd")
 
@@ -47,6 +57,21 @@ class Device:
     def groups(self):
         short = self.length < RATED_LENGTH.get(self.kind, 0) * (1 - 1e-6)
         return [self.kind, self.kind + "_short"] if short else [self.kind]
+
+
+def edge(name):
+    """The input edge of an instance, or of a device below it, by the top-level instance's name."""
+    parts = name.lower().split(".")
+    instance = parts[1] if len(parts) > 2 else parts[0]
+    return next(label for suffix, label in EDGES if instance.endswith(suffix))
+
+
+def both_edges(instances):
+    """Fails unless shifters run at every edge."""
+    found = {edge(name) for name, kind in instances.items() if kind == SHIFTER}
+    missing = [label for _, label in EDGES if label not in found]
+    if missing:
+        raise MeasureError(f"no {SHIFTER} instance at the {', '.join(missing)}")
 
 
 def listing(text, what):
@@ -188,19 +213,26 @@ def node_wave(waves, node):
 
 
 def worst(found, waves):
-    """Worst absolute voltage of each terminal pair in each group, with its device and time."""
+    """Worst absolute voltage of each terminal pair in each group, and worst forward bias of each
+    polarity, with its device and time."""
     result = {}
+
+    def keep(key, values, device):
+        index = max(range(len(values)), key=values.__getitem__)
+        if key not in result or values[index] > result[key][0]:
+            result[key] = (values[index], device.name, waves["time"][index])
+
     for device in found:
         nodes = {terminal: node_wave(waves, getattr(device, terminal))
                  for terminal in ("drain", "gate", "source", "bulk")}
         for pair, terminals in PAIRS.items():
             for first, second in terminals:
                 values = [abs(a - b) for a, b in zip(nodes[first], nodes[second])]
-                index = max(range(len(values)), key=values.__getitem__)
                 for group in device.groups:
-                    key = (group, pair)
-                    if key not in result or values[index] > result[key][0]:
-                        result[key] = (values[index], device.name, waves["time"][index])
+                    keep((group, pair), values, device)
+        polarity = POLARITY[device.kind]
+        for first, second in FORWARD[polarity]:
+            keep((polarity, "forward"), [a - b for a, b in zip(nodes[first], nodes[second])], device)
     return result
 
 
@@ -221,6 +253,9 @@ def figures(found, waves):
             value, name, moment = result[(group, pair)]
             lines.append((f"{group}_{pair}_v", value, name, moment))
     lines.append(("junction_v", max(result[(kind, "junction")][0] for kind in ORDER), None, None))
+    for polarity in ("nmos", "pmos"):
+        value, name, moment = result[(polarity, "forward")]
+        lines.append((f"{polarity}_junction_forward_v", value, name, moment))
     return lines
 
 
@@ -230,6 +265,7 @@ def main(argv):
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
         instances = blocks((folder / "stress.deck").read_text(), project_cells())
+        both_edges(instances)
         found = devices((folder / "stress.net").read_text(), instances)
         waves = waveforms((folder / "stress.raw").read_text())
         lines = figures(found, waves)
@@ -241,7 +277,7 @@ def main(argv):
         if device is None:
             print(f"{name} = {value:.6g}")
         else:
-            print(f"{name} = {value:.4f}    # {device} at {moment * 1e9:.2f} ns")
+            print(f"{name} = {value:.4f}    # {device} at {moment * 1e9:.2f} ns, {edge(device)}")
 
 
 if __name__ == "__main__":

@@ -1,4 +1,4 @@
-weirpipe stress: terminal voltages of every device over one full-scale write and one read
+weirpipe stress: terminal voltages of every device over one full-scale write and one read, at two input edges
 
 * supplies and bias
 Vdda vdda 0 {vdd}
@@ -17,7 +17,7 @@ Vtselb tselb 0 {vdd}
 Xmux vin vtest tsel tselb vmux vdda 0 input_mux
 Xdriver vmux wbus wbus vbn vdda 0 write_driver
 
-* pointers and reset
+* pointers and reset through the stdcell buffers
 * Reset is closed from the start and the read switch from 1 ns, so the cell starts at vref
 * through the circuit. The read pointer is low at the operating point, because one more
 * shifter latched high at DC stalled KLU's gmin stepping at ff_hot.
@@ -51,6 +51,31 @@ Rvref vref_source vref 500
 Xamp rbus rbus vref rstsw aout vbn vbnc vbp vbpc vdda 0 charge_amp
 Xfollower aout out vbp vbpc vdda 0 source_follower
 Cout out 0 2p
+
+* the same three shifters on 0.5 ns edges
+* The routed sequencer's nets may be as slow as 0.5 ns from 20 to 80% (the Liberty slew
+* thresholds), so each ramp takes 0.8 ns from rail to rail behind 1 kOhm. Every instance of
+* this set ends in _ramp, which is how benches/stress.py names the edge.
+Vwrite_ramp write_ramp_source 0 pwl(0 0 30n 0 30.8n {vddl} 50n {vddl} 50.8n 0)
+Vread_ramp read_ramp_source 0 pwl(0 0 1n 0 1.8n {vddl} 20n {vddl} 20.8n 0 80n 0 80.8n {vddl} 160n {vddl} 160.8n 0)
+Vreset_ramp reset_ramp_source 0 pwl(0 {vddl} 75n {vddl} 75.8n 0 165n 0 165.8n {vddl})
+Rwrite_ramp write_ramp_source write_ramp 1k
+Rread_ramp read_ramp_source read_ramp 1k
+Rreset_ramp reset_ramp_source reset_ramp 1k
+Xshift_write_ramp write_ramp wsw_ramp wswb_ramp vddl vdda 0 level_shifter
+Xshift_read_ramp read_ramp rsw_ramp rswb_ramp vddl vdda 0 level_shifter
+Xshift_reset_ramp reset_ramp rstsw_ramp rstswb_ramp vddl vdda 0 level_shifter
+
+* their line loads: eight channels' cells, a second amplifier's reset switch and the wires
+Xcells_ramp other_wbus other_rbus wsw_ramp wswb_ramp rsw_ramp rswb_ramp vdda 0 storage_cell m=8
+Cwire_cells_ramp_sn xcells_ramp.sn 0 24f
+Xamp_ramp rbus_ramp rbus_ramp vref rstsw_ramp aout_ramp vbn vbnc vbp vbpc vdda 0 charge_amp
+Cwire_wsw_ramp wsw_ramp 0 50f
+Cwire_wswb_ramp wswb_ramp 0 50f
+Cwire_rsw_ramp rsw_ramp 0 50f
+Cwire_rswb_ramp rswb_ramp 0 50f
+Cwire_rstsw_ramp rstsw_ramp 0 20f
+Cwire_rstswb_ramp rstswb_ramp 0 20f
 
 * benches/stress.py maps every leaf device to its nodes in ngspice's own listings and
 * takes the worst of each terminal pair from the waveforms, all in the run folder.

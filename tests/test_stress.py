@@ -20,7 +20,13 @@ EXPECTED = {
     "lv_pmos_vgs_v": 1.2, "lv_pmos_vgd_v": 1.5, "lv_pmos_vds_v": 0.8, "lv_pmos_junction_v": 0.8,
     "hv_pmos_short_devices": 1, "hv_pmos_short_vgs_v": 2.6, "hv_pmos_short_vgd_v": 2.0,
     "hv_pmos_short_vds_v": 3.7, "hv_pmos_short_junction_v": 3.7, "junction_v": 4.1,
+    "nmos_junction_forward_v": 0.5, "pmos_junction_forward_v": 0.8,
 }
+
+# tests/cases/stress_edges.*: one shifter on each edge and a cell on the ramp set's line; the worst
+# n+ forward bias is the ramp shifter's drain at -0.25 V and the worst p+ one the buffered shifter's
+# drain at 3.8 V over a 3.6 V well
+EDGE_CELLS = {"level_shifter", "storage_cell"}
 
 
 def raw_text(rows):
@@ -39,17 +45,23 @@ def raw_text(rows):
     return "\n".join(lines) + "\n"
 
 
-def case(suffix):
+def case(suffix, name="stress"):
     if suffix == "raw":
-        rows = (CASES / "stress_waves.csv").read_text().split()
+        rows = (CASES / f"{name}_waves.csv").read_text().split()
         return raw_text([row.split(",") for row in rows])
-    return (CASES / f"stress.{suffix}").read_text()
+    return (CASES / f"{name}.{suffix}").read_text()
 
 
 def run(deck=None, net=None, raw=None):
     instances = stress.blocks(deck or case("deck"), CELLS)
     found = stress.devices(net or case("net"), instances)
     return stress.figures(found, stress.waveforms(raw or case("raw")))
+
+
+def run_edges(net=None):
+    instances = stress.blocks(case("deck", "stress_edges"), EDGE_CELLS)
+    found = stress.devices(net or case("net", "stress_edges"), instances)
+    return stress.figures(found, stress.waveforms(case("raw", "stress_edges")))
 
 
 def values(lines):
@@ -99,6 +111,62 @@ class KnownCase(unittest.TestCase):
         # xmn with gate and drain exchanged sees 1.2 V drain to source, leaving xmc's 2.6 V
         net = case("net").replace("out in 0 0 xdut.xmn", "in out 0 0 xdut.xmn")
         self.assertAlmostEqual(values(run(net=net))["hv_nmos_vds_v"], 2.6, delta=1e-9)
+
+
+class ForwardBias(unittest.TestCase):
+    def test_known_answers(self):
+        where = {name: (value, device, moment) for name, value, device, moment in run_edges()}
+        value, device, moment = where["nmos_junction_forward_v"]
+        self.assertAlmostEqual(value, 0.25, delta=1e-9)
+        self.assertEqual((device, moment), ("n.xshift_ramp.xmn.nsg13_hv_nmos", 2e-9))
+        value, device, moment = where["pmos_junction_forward_v"]
+        self.assertAlmostEqual(value, 0.2, delta=1e-9)
+        self.assertEqual((device, moment), ("n.xshift.xmp.nsg13_hv_pmos", 1e-9))
+
+    def test_either_device_order(self):
+        net = case("net", "stress_edges")
+        reordered = reorder_devices(net)
+        self.assertNotEqual(reordered, net)
+        self.assertEqual(values(run_edges(reordered)), values(run_edges()))
+        forward = [line for line in run_edges() if "forward" in line[0]]
+        self.assertEqual([line for line in run_edges(reordered) if "forward" in line[0]], forward)
+
+    def test_reverse_bias_is_not_forward(self):
+        # the old case's worst n+ junction is 3.7 V reverse, far above its 0.5 V forward
+        got = values(run())
+        self.assertAlmostEqual(got["junction_v"], 4.1, delta=1e-9)
+        self.assertAlmostEqual(got["nmos_junction_forward_v"], 0.5, delta=1e-9)
+
+    def test_source_junction_counts(self):
+        # with drain and source exchanged, the ramp shifter's -0.25 V sits on its source
+        net = case("net", "stress_edges").replace("n.xshift_ramp.xmn.nsg13_hv_nmos sw_ramp in_ramp 0 0",
+                                                   "n.xshift_ramp.xmn.nsg13_hv_nmos 0 in_ramp sw_ramp 0")
+        got = {name: (value, device) for name, value, device, _ in run_edges(net)}
+        self.assertAlmostEqual(got["nmos_junction_forward_v"][0], 0.25, delta=1e-9)
+        self.assertEqual(got["nmos_junction_forward_v"][1], "n.xshift_ramp.xmn.nsg13_hv_nmos")
+
+
+class Edges(unittest.TestCase):
+    def test_edge_of_a_device(self):
+        self.assertEqual(stress.edge("n.xshift_ramp.xmn.nsg13_hv_nmos"), "0.5 ns edge")
+        self.assertEqual(stress.edge("n.xshift.xmn.nsg13_hv_nmos"), "buffer edge")
+        self.assertEqual(stress.edge("xshift_reset_ramp"), "0.5 ns edge")
+
+    def test_both_edges_present(self):
+        stress.both_edges(stress.blocks(case("deck", "stress_edges"), EDGE_CELLS))
+
+    def test_one_edge_fails(self):
+        deck = case("deck", "stress_edges").replace("xshift_ramp in_ramp sw_ramp low vdda 0 level_shifter",
+                                                    "xshift_slow in_ramp sw_ramp low vdda 0 level_shifter")
+        with self.assertRaises(MeasureError):
+            stress.both_edges(stress.blocks(deck, EDGE_CELLS))
+
+    def test_a_cell_on_the_ramp_line_is_no_shifter(self):
+        # xcells_ramp ends in _ramp but is a storage cell, so it does not stand in for a shifter
+        deck = case("deck", "stress_edges").replace("xshift_ramp in_ramp sw_ramp low vdda 0 level_shifter",
+                                                    "xshift_other in_ramp sw_ramp low vdda 0 level_shifter")
+        with self.assertRaises(MeasureError):
+            stress.both_edges(stress.blocks(deck, EDGE_CELLS))
 
 
 class Rejected(unittest.TestCase):
@@ -167,16 +235,31 @@ class Command(unittest.TestCase):
             stress.main(["stress.py"])
         self.assertNotEqual(stop.exception.code, 0)
 
-    def test_prints_figures(self):
-        # the case's deck names its own cell, so the project's cells are swapped in
+    def write(self, name):
         for suffix in ("deck", "net", "raw"):
-            text = case(suffix).replace("shifter", "level_shifter")
-            Path(self.folder, f"stress.{suffix}").write_text(text)
+            Path(self.folder, f"stress.{suffix}").write_text(case(suffix, name))
+
+    def test_prints_figures(self):
+        self.write("stress_edges")
         out = io.StringIO()
         with redirect_stdout(out):
             stress.main(["stress.py"])
-        self.assertIn("hv_nmos_vgs_v = 4.1000", out.getvalue())
-        self.assertIn("junction_v = 4.1\n", out.getvalue())
+        self.assertIn("nmos_junction_forward_v = 0.2500    # n.xshift_ramp.xmn.nsg13_hv_nmos at 2.00 ns, "
+                      "0.5 ns edge\n", out.getvalue())
+        self.assertIn("pmos_junction_forward_v = 0.2000    # n.xshift.xmp.nsg13_hv_pmos at 1.00 ns, "
+                      "buffer edge\n", out.getvalue())
+        self.assertIn("hv_pmos_vgs_v = 3.6000", out.getvalue())
+        self.assertIn("junction_v = 3.85\n", out.getvalue())
+
+    def test_one_edge_fails(self):
+        # the old case runs its shifter on one edge only
+        self.write("stress")
+        for suffix in ("deck", "net", "raw"):
+            path = Path(self.folder, f"stress.{suffix}")
+            path.write_text(path.read_text().replace("shifter", "level_shifter"))
+        with self.assertRaises(SystemExit) as stop:
+            stress.main(["stress.py"])
+        self.assertIn("0.5 ns edge", str(stop.exception.code))
 
 
 if __name__ == "__main__":
