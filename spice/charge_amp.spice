@@ -34,8 +34,8 @@ XMtop_right top_right mirror vdda vdda sg13_hv_pmos w=50u l=0.6u ng=10
 XMcascode_top_left mirror vbpc top_left vdda sg13_hv_pmos w=60u l=0.5u ng=10
 XMcascode_top_right aout vbpc top_right vdda sg13_hv_pmos w=60u l=0.5u ng=10
 
-* Output load, 2.0 pF. It sets the noise bandwidth of the read, and 1.0 pF gave 364 uV
-* of read noise at tt against 331 uV. It also lifts the reset margin at ff_hot to 79 degrees.
+* Output load, 2.0 pF. It sets the noise bandwidth of the read, and 1.0 pF left 33 uV more
+* read noise at tt. It also lifts the reset margin at ff_hot from 70 to 79 degrees.
 XCload aout vss cap_cmim w=37u l=37u
 
 * feedback capacitor, 0.65 pF for a read gain near 0.8

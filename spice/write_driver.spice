@@ -15,9 +15,11 @@ XMtailc tail tailcasc tailsink vss sg13_hv_nmos w=10u l=0.6u m=5
 * output cascode, a third of the sink width to cut the overlap onto its line
 XMsinkc out sinkcasc sink vss sg13_hv_nmos w=10u l=0.6u m=10
 
-* input pair, gm/ID near 6 so unity gain stays well below the output pole
-XMin stage1 in tail vss sg13_hv_nmos w=10u l=1u
-XMfb mirror fb tail vss sg13_hv_nmos w=10u l=1u
+* Input pair, gm/ID near 9. Behind the buffer, the sinks and the mirror carry three times the
+* pair's current, and their noise reaches the input through the pair's gm, so 10/1 um gave 313 uV
+* of the read noise at tt and 20/0.6 um gives 250 uV. Cc grows to keep the unity gain down.
+XMin stage1 in tail vss sg13_hv_nmos w=20u l=0.6u
+XMfb mirror fb tail vss sg13_hv_nmos w=20u l=0.6u
 
 * mirror load, carrying the pair's 55 uA and the replica's 110 uA at the output device's
 * current per W/L for zero systematic offset, 0.75 um long so that its mismatch does not rule
@@ -32,9 +34,10 @@ XMout out stage1 vdda vdda sg13_hv_pmos w=20u l=0.5u ng=2 m=6
 * Miller capacitor, returned to stage1 through a common-gate buffer
 * Tied to stage1 itself, Cc held the output gate to out, so a step on vdda moved the output
 * device's Vsg and wbus followed vdda at 40 MHz to -12 dB. With the buffer, stage1 sees
-* mostly the output gate's capacitance to vdda and follows the supply. Cc is 0.38 pF because
-* it also holds wbus to the buffer's low-impedance source during a supply edge.
-XCc comp out cap_cmim w=16u l=16u
+* mostly the output gate's capacitance to vdda and follows the supply. Cc is 0.46 pF because
+* it also holds wbus to the buffer's low-impedance source during a supply edge, and because the
+* wider pair needs it for 7 dB of gain margin. The tail's 110 uA slews it at 0.24 V/ns.
+XCc comp out cap_cmim w=17.5u l=17.5u
 
 * buffer, 110 uA so it stays on through a full-scale rising step, narrow because its drain
 * capacitance on stage1 is to vss and lets stage1 lag the supply
