@@ -4,6 +4,11 @@ weirpipe pipeline: 16 levels written in scrambled order at 40 MHz, read in addre
 
 Vddl vddl 0 {vddl}
 
+* With every switch open and the sequencer's outputs all 0 until its first event, the operating
+* point at ss with 3.6 V and -40 C found no solution. 1 TOhm from every node to ground gives
+* the storage nodes a DC path, and it leaks under 3 pA, a few microvolts over the run.
+.option rshunt=1e12
+
 * vin holds mid-scale until the first write slot. The control section sets the levels.
 Vin vin_source 0 pwl(0 2.1 1 2.1)
 

@@ -43,6 +43,11 @@ Vinject sense rbus dc 0 ac 1
 * by up to 40 mV.
 Rdc aout rbus 100meg
 
+* With every switch open, the storage nodes have no DC path but junction leakage, and at ss
+* with 3.6 V and -40 C the operating point of the gap and transfer phases did not converge.
+* 1 TOhm from every node to ground gives them one and moves aout by under 0.3 mV.
+.option rshunt=1e12
+
 Xfollower aout out vbp vbpc vdda 0 source_follower
 Cload out 0 2p
 

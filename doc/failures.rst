@@ -122,8 +122,8 @@ The stress bench found 4.20 V gate to source on a level-shifter keeper
 (sg13_hv_pmos) and 4.10 V gate to drain on an sg13_hv_nmos at sf_cold, on the
 schematic, against the 3.3 V rating, and 3.89 V in one run at tt. Each input
 edge couples through the 20 um pull-downs' gate-drain overlap and drives the
-cross-coupled nodes to -0.6 V and 3.76 V for up to 0.5 ns. This is not fixed,
-and the datasheet states the overstress.
+cross-coupled nodes to -0.6 V and 3.76 V for up to 0.5 ns. The full latch
+described under "Released shifter nodes fell below ground" fixes it.
 
 Writes during a read reach the read bus
 ---------------------------------------
@@ -138,8 +138,8 @@ drain strips of its own read switches, so a cell written during a read pushes
 0.33 fF times its step onto the virtual ground. One write of a 1 V step moves
 the read by about 0.6 mV of written level, and a 100 ns read spans up to four
 write slots. All rows are still met with this in them (pattern 1.04 mV, INL
-0.071%, pedestal sigma 0.97 mV). This is not fixed. A read switch drawn with
-more space between its storage-node strip and its rbus strip would reduce it.
+0.071%, pedestal sigma 0.97 mV). The fences described under "Storage node
+coupled to both buses across its switches" fix it.
 
 Sequencer in the loop left the operating point
 ----------------------------------------------
@@ -155,3 +155,192 @@ dynamic gmin stepping completes again. The same run also stopped with a time
 reversal error from ivlng at 372 ns, because the clock then ran inside Icarus
 and ran ahead of a time step that ngspice rejected. The clock now comes from a
 digital oscillator in the deck.
+
+Released shifter nodes fell below ground
+----------------------------------------
+
+At vdda = 3.6 V each level shifter let its released latch node float. The stress
+bench at sf_cold (schematic, commit 610a973) drove qb of xshift_write to
+-0.60 V at 50.60 ns, where its input falls, and q to -0.52 V where it rises. The
+n+ drain clamped the node and injected into the substrate under the storage
+junctions, and a keeper saw 4.20 V gate to source. Two trial copies of the
+bench split the excursion between its sources:
+
+=========================================  ===============  ===============
+Run (sf_cold, schematic)                   qb, input falls  q, input rises
+=========================================  ===============  ===============
+bench as it was (sg13g2_buf_2 edges)       -0.599 V         -0.524 V
+1 ns ramps at the shifter inputs           -0.491 V         -0.509 V
+pull-up stacks reordered                   -0.470 V         -0.371 V
+both                                       -0.344 V         -0.343 V
+=========================================  ===============  ===============
+
+In the first run qb reached -0.28 V while the input fell, before q moved. That
+is the releasing 20 um pull-down's overlap and channel charge, and 1 ns ramps
+cut it to -0.15 V. The other -0.32 V came during q's 3.6 V fall, through the
+two pMOS whose gates sit on qb. The cross-coupled pull-up stood on the node
+side with its switched partner off, so its channel followed q, and reordering
+the stack removed that part (-0.16 V). The keeper's channel and the overlaps
+gave the rest. Roughly half of the excursion is the pull-down letting go, a
+quarter the pull-up's channel and a quarter the keeper's. Reordering alone
+lifted the high node from 3.74 to 3.82 V, because the stack node no longer
+loaded it, and left the stack node floating at 3.96 V.
+
+The shifter is now a full latch. Each latch node is pulled down by a logic
+nMOS under a 20 um sg13_hv cascode whose gate sits on vddl, hold nMOS keep the
+low node at vss, and each pull-up stack has its switched device on the node.
+With both input edges in the stress bench (commit 3165887), the worst HV gate
+voltage fell from 4.20 to 3.686 V and the worst n+ forward bias from 0.60 to
+0.16 V. q and qb stay within 0.09 V of the rails.
+
+Hold devices alone could not hold an sg13_hv pull-down
+------------------------------------------------------
+
+The first full latch kept the 20 um sg13_hv pull-downs on the latch nodes. In
+trial runs of the stress bench at ff_hot, where vddl is 1.32 V and every edge is
+fast, 4 um holds still let a released node dip to -0.17 V, and the pull-down's
+overlap lifted the high node to 3.76 V before the pull-down conducted. 8 um
+holds kept the node within 0.11 V, but the edges bench's turn-on delay at
+ss_cold rose from 1.69 to 2.15 ns, and the holds pulled the node down again
+when their own gate fell. An sg13_hv cascode with its gate on vdda kept the
+overlap off the node, but its source dipped under the release and put 3.77 V
+across its own gate, and discharging that source from 2.9 V added 0.3 ns to the
+turn-on. A logic pull-down under a cascode on vddl fixed both: the logic device
+releases far less charge, its drain stays below vddl - Vt, and the cascode's
+gate never moves. The device that clears r got the same treatment, because its
+8 um sg13_hv predecessor pulled r 0.12 V below ground at ff_hot. With the
+cascoded pull-downs, leaving the holds out no longer drives a node past the n+
+row (0.164 V at ff_hot), and the planted fault without them is caught by the
+HV gate rows instead (3.720 V gate to drain on a keeper).
+
+Full-latch shifter had a second operating point
+-----------------------------------------------
+
+In the edges bench at sf_cold, mismatch sample 5 started with qb at 0.02 V and q
+at 1.84 V although its pointer was low, and swb's fall was never measured. q's
+pull-up is enabled whenever sw is low, and at sf_cold it beats q's pull-down,
+whose cascode gate gets only vddl. With q halfway up, qb's hold beat qb's
+keeper, qb kept q's pull-up on, and the operating point settled there. A
+nodeset to that state reproduced it at the nominal corner. A hold on qb weak
+enough to lose to the keeper let qb dip 0.16 V at ff_hot. q's cross-coupled
+pull-up is now 1.5/1 um instead. From the same nodeset, all five corners and
+eight mismatch samples at sf_cold settle with q at 0 V, while 2/0.5 and 2/1 um
+settled at 1.4 to 1.8 V.
+
+Storage node coupled to both buses across its switches
+------------------------------------------------------
+
+A write that lands during a read moves the written cell's storage node with
+wbus, and that node couples to rbus as well. The coupling bench first stepped
+wbus with no cell written, so it saw only the read cell's own coupling to wbus.
+With cell 1 written across the step, the read of cell 0 moved by 1.21 to 1.25
+mV of written level over tt, ss_cold and ff_hot, against 0.3 mV for one write
+(extracted row of commit 610a973). Magic gave each storage node 0.33 fF to rbus
+and 0.34 fF to wbus, mostly from the sidewall between each switch's sn and bus
+strips, 0.7 to 0.8 um apart across the gate. Every switch now has a 0.16 um vss
+line of Metal1 over its gate between the two strips, tied past the gate
+contacts to a guard, and sn and the bus meet each switch at opposite ends of
+the gate. Centred fences added 0.9 fF to each storage node. We moved them
+0.05 um toward the bus strips, narrowed the sn bars and riser, and raised the
+lower bar, which keeps the node at 17.8 fF of wire. The couplings are now
+0.045 fF to rbus and 0.061 fF to wbus, and the row reads 0.192 to 0.197 mV
+(signoff run of commit 17c461d). What is left comes almost entirely from the
+node's Metal1 crossing under the two buses. A vss guard now also sits between
+wbus and the write band's vdda rail, which brought wbus to vdda from 46.5 to
+3.4 fF. Carrying both buses over the crossing on Metal3 above a vss Metal2
+patch, tried on a scratch copy, only reached 0.028 and 0.033 fF and put 1.4 fF
+between wbus and rbus, so it was dropped.
+
+Analog supply square landed on the written level
+------------------------------------------------
+
+A 10 mV peak-to-peak 40 MHz square on the Vdda source through write and hold
+(the kickback deck's third pass) moved the reads by 3.27 to 3.75 mV of written
+level at the five corners (``signoff sim`` on the extracted row, commit
+610a973). The cells were wrong before their reads began. At tt they sat 2.65,
+3.18 and 3.63 mV below the quiet run at 160 ns, so the 1.6 V read moved out by
+2.2 mV although a read at that level moves almost no charge. Trial decks with
+the square on one block's supply at a time gave, at tt and for the 1.6, 2.1 and
+2.6 V cells:
+
+=========================================  ========  ========  ========
+Square on                                  1.6 V     2.1 V     2.6 V
+=========================================  ========  ========  ========
+write driver                               2.34 mV   3.01 mV   3.53 mV
+cell_row (wbus rail, n-wells, sn)          0.19 mV   0.04 mV   -0.01 mV
+level shifters                             0.08 mV   0.08 mV   0.03 mV
+input mux                                  0.02 mV   0.04 mV   0.05 mV
+bias, charge amplifier and follower        -0.03 mV  -0.03 mV  -0.03 mV
+=========================================  ========  ========  ========
+
+The bias lines had recovered before the reads (vbnc, the slowest, was 19 uV off
+at the first sample). The driver's Miller capacitor held the output pMOS gate
+to wbus, so stage1 moved by 0.8 mV while vdda fell 10 mV. wbus dipped by 6.9 mV
+at the end of the supply edge, as the write switch opens, and an AC run of the
+driver onto wbus and one cell gave -11.8 dB at 40 MHz and -1.4 dB at 300 MHz.
+Cc now returns to stage1 through a common-gate buffer, a replica on the mirror
+side supplies the buffer's current, and the output pMOS has two fingers a
+device. The driver then rejects the supply by 30 dB at 40 MHz, and the third
+pass read 0.48 to 0.71 mV (sf_cold worst, commit 9b32eab). A buffer with its
+own pMOS source left 1.2 mV 18 ns after a 1 V step at ss_cold, because stage1's
+swing kicked that source's line. The buffer and replica add about 0.7 mW at tt.
+
+Read noise weighed the reset sample wrongly
+-------------------------------------------
+
+The first noise estimate referred the output noise of the reset phase to the
+written level through the read gain, as if the whole reset sample sat on Cf,
+and took it at out, so the follower's noise in reset counted too. It also
+counted the bench's 1 kOhm and 500 Ohm source resistors as the IP's. When
+reset opens, rbus keeps its sample a and Cf keeps its sample c. The transfer
+then moves C_rbus a onto Cf, so aout ends c - (C_rbus/Cf) a from a clean
+reset, and the follower's noise during reset is never stored. The noise deck
+now measures that combination through two noiseless controlled sources, with
+C_rbus/Cf (0.36 at tt) taken from two AC runs of the transfer phase, and it runs
+every phase twice, with the source resistors silent and noisy, to print their
+share apart. On the schematic at tt the estimate fell from 396.6 to 364.5 uV,
+with 92 uV from the bench's resistors printed apart (``signoff sim`` of the
+noise bench on commit 55278a2 with the old 1.0 pF amplifier load).
+
+Read noise above the stretch goal
+---------------------------------
+
+With the estimate right, the read noise at tt was 364.5 uV against 350. A
+breakdown by device put most of the write share in the write driver's input
+pair and mirror and in the write switch's kT/C, and most of the transfer share
+in the charge amplifier's white noise over its closed-loop bandwidth. Each
+attempt below is a ``signoff sim`` of the noise bench at tt on the schematic
+blocks and the extracted row.
+
+#. An input mux four times as wide gave 359.2 uV and eight times 358.2 uV,
+   because the mux carries little of the write share.
+#. The charge amplifier's output load at 1.5 pF instead of 1.0 pF gave
+   344.0 uV, and at 2.0 pF 331.3 uV, with the reset phase margin at ff_hot up
+   from 70.0 to 79.3 degrees and the transfer crossover there down from 45 to
+   26 MHz. It costs no power, but the slower reset recovery raised the
+   pipeline's worst pattern error at tt from 1.04 to 1.34 mV and its INL from
+   0.059% to 0.080% (``signoff sim`` of the pipeline at tt on the same tree).
+   The load is now 2.0 pF.
+#. The write driver's buffered compensation, which the analog supply square
+   needs, put three times the pair's current through sinks and a mirror whose
+   noise reaches the input through the pair's gm. The write share rose from
+   227 to 313 uV and the estimate to 396.2 uV. The input pair at 20/0.6 um
+   instead of 10/1 um (gm/ID from 6 to 9), with Cc from 0.38 to 0.46 pF for 7
+   dB of gain margin and the wider input mux of the first attempt, brought the
+   estimate to 337.3 uV. The write loop keeps 78.7 degrees at ff_hot, its
+   worst, and the tail slews Cc at 0.24 V/ns. The pipeline at tt then read
+   1.53 mV and 0.092% INL.
+
+Sequencer in d_cosim stopped on a time reversal
+-----------------------------------------------
+
+After the read's load grew to 2 pF, the pipeline run at tt stopped at 772 ns
+with 'time reversal in Icarus Shim VPI'. The sequencer's outputs left 0.5 ns
+after a clock edge, less than the 1 ns largest time step. An output that
+Icarus made inside a step made d_cosim truncate that step back to just after
+the output, and when ngspice cut the retried step short again it ended before
+Icarus's own time, which ngspice 45's d_cosim cannot undo. The outputs now
+leave 1.5 ns after each edge, so every output falls within its step's delay
+and no step is truncated. The writes start at 39 ns and the reads at 64 ns,
+1 ns later than before, and the reads still sample 1 ns before the next
+precharge.
