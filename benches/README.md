@@ -12,8 +12,14 @@ Files ending in `.sp` are decks, one a bench, which `signoff/weirpipe.toml` name
 | model_driver.spice, model_amp.spice | the model bench's block runs of the write driver and of the read path |
 | model_channel.spice | the model bench's whole-channel run: two levels written and read, after channel.spice |
 
+The kickback deck runs three passes: quiet supplies, the 100 mV square on vddl, and a 10 mV square
+on the Vdda source itself (`supply_square=0` leaves the third out). The stress deck drives one set of
+shifters through the stdcell buffers and a second set, whose instance names end in `_ramp`, through
+0.5 ns ramps. The noise deck runs each phase with the bench's source resistors silent and again with
+them noisy, and prints their share apart.
+
 The Python files are the decks' post scripts: `post.py` (pipeline, pedestal, droop, kickback) and
-`stress.py`. A whole-channel deck includes `channel.spice`, drives the logic supply (`Vddl`), vin
+`stress.py`, with `coupling_caps.py` for the cell_row configuration's coupling bench. A whole-channel deck includes `channel.spice`, drives the logic supply (`Vddl`), vin
 and the pointers it needs, and leaves the rest low. The model bench is a command,
 `model/bench.py`, which writes its storage decks itself (`model/decks.py`) and includes the
 model files above.
