@@ -33,7 +33,10 @@ Iinject 0 rbus pwl(0 0
 + 370n 0 370.5n {3*unit} 379.5n {3*unit} 380n 0
 + 470n 0 470.5n {4*unit} 479.5n {4*unit} 480n 0)
 
-.option method=gear reltol=1e-3 trtol=10 klu
+* Every storage node sits behind open switches with no DC path but junction leakage, and at
+* ss_cold the operating point did not converge without one. 1 TOhm from every node to ground
+* gives it. The amplifier holds rbus, so its 1.6 pA moves aout by about 1 uV over the run.
+.option method=gear reltol=1e-3 trtol=10 klu rshunt=1e12
 .control
 set num_threads=1
 save v(aout) v(rbus) v(out)

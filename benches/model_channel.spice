@@ -4,6 +4,10 @@
 
 Vddl vddl 0 {vddl}
 
+* At ss_cold the operating point did not converge with every storage node behind open switches.
+* 1 TOhm from every node to ground gives them a DC path and leaks about 1 uV over the run.
+.option rshunt=1e12
+
 * cells 0 and 1 hold 2.5 and 1.7 V, so the driver takes a rise and a fall
 Vin vin_source 0 pwl(0 2.1 50n 2.1 51n 2.5 75n 2.5 76n 1.7 100n 1.7 101n 2.1)
 

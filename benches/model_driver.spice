@@ -24,7 +24,9 @@ Xrow wbus rbus vref presw
 + vdda 0 cell_row
 Crbus rbus 0 0.5p
 
-.option method=gear reltol=1e-3 trtol=10 klu
+* Cells 1 to 15 sit behind open switches with no DC path but junction leakage, and at ss_cold
+* the operating point did not converge without one. 1 TOhm from every node to ground gives it.
+.option method=gear reltol=1e-3 trtol=10 klu rshunt=1e12
 .control
 set num_threads=1
 save v(xrow.xc0_sn) v(source)

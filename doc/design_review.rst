@@ -190,3 +190,88 @@ run: the sign-off command's node renaming on the decks' ``.ic`` lines.
        took 164.6 CPU minutes on a clean clone of commit 07d5839 and 147.4
        on commit 08112a8.
      - the timed clean-clone run in the README
+
+Review of the landed channel
+----------------------------
+
+With every row signed off, three readers went through the landed project, one
+part each: the circuits with the drawn row and its extraction, the model with
+the extractor, and the sequencer with its flow. They read the netlists, the GDS
+and Magic's extraction, worked cases by calculation against the kit's model
+cards, and ran the extractor and the sequencer in Icarus on cases of their own.
+They ran no ngspice. Cases 18 to 22 concern the circuits and the drawn row and
+are closed here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 18
+     - At vdda = 3.6 V a released shifter latch node floats and the opposite
+       node's fall drives it to -0.6 V, clamped by its n+ drain, which injects
+       into the substrate under the storage junctions. A keeper sees 4.20 V
+       gate to source and an nMOS 4.10 V gate to drain. No row held it.
+     - degrades reliability
+     - The shifter is a full latch. Logic pull-downs under sg13_hv cascodes
+       on vddl replace the 20 um sg13_hv pull-downs, hold nMOS keep the low
+       node at vss, and each pull-up stack has its switched device on the
+       node. Rows of our own hold every HV gate-source and gate-drain voltage
+       to 3.7 V and every n+ and p+ junction's forward bias to 0.3 V at
+       ff_hot and sf_cold. The planted fault leaves the holds out. With the
+       cascoded pull-downs the nodes then stay inside the junction rows
+       (0.164 V), so the HV gate rows catch it (3.720 V gate to drain).
+     - rows ``stress_hv_*_gate_*``, ``stress_nplus_forward`` and
+       ``stress_pplus_forward``, fault ``shifter_without_holds``, rows
+       ``switch_edge_gap`` and ``switch_edge_gap_mismatch``, ``make
+       crossings``
+   * - 19
+     - A write landing during a read moves the written cell's storage node,
+       which has 0.33 fF to rbus, and the coupling row stepped wbus with no
+       cell written, so it saw only the read cell's own path.
+     - degrades pattern margin, voids the coupling row's claim
+     - The coupling bench writes a second cell across the step, and the row
+       ``write_during_read`` holds 0.3 mV a write. A vss fence in Metal1 over
+       every switch gate between its storage-node and bus strips, with sn and
+       the bus contacted at opposite ends of the gate, took the couplings to
+       0.045 fF (rbus) and 0.061 fF (wbus) and the row from 1.23 to 0.19 mV
+       at tt.
+     - rows ``coupling`` and ``write_during_read`` of
+       ``signoff/cell_row.toml`` at tt, ss_cold and ff_hot
+   * - 20
+     - The noise estimate weighs the reset sample by Cf/Cs instead of
+       C_rbus/Cs, counts the follower's noise during reset, and counts the
+       bench's source resistors as the IP's.
+     - voids the read-noise figure
+     - The reset phase is taken at c - (C_rbus/Cf) a, the charge that the
+       transfer leaves on Cf, with C_rbus/Cf measured in the deck, and the
+       source resistors are silent in the figure with their share printed
+       apart. The stretch was then pursued with a 2 pF read load, a wider
+       input mux and a wider write-driver input pair.
+     - the noise bench (row ``read_noise``, stretch)
+   * - 21
+     - vdda is ideal in every bench, wbus has 46.5 fF to the write band's
+       vdda rail, and the pMOS sampling edge draws from vdda at the sampling
+       instant.
+     - unmeasured
+     - The kickback deck's third pass puts a 10 mV square on vdda through
+       write and hold. The write driver's Miller capacitor tied the output
+       gate to wbus, so a supply edge landed on the written level (3.3 to
+       3.8 mV). Cc now returns through a common-gate buffer, and a vss guard
+       between wbus and the write band's vdda rail took that coupling to
+       3.4 fF.
+     - row ``vdda_square`` at every corner (kickback bench)
+   * - 22
+     - The datasheet gave a 3.3 V gate rating that the 3.6 V supply already
+       exceeds at DC, and the stress bench drove the shifters only with the
+       stdcell buffers' edges.
+     - voids the stress figures
+     - The datasheet states the DC overstress that the supply range sets
+       (3.6 V against 3.3 V, 9%), and the rows hold what the design controls,
+       no ringing past the rails. The stress bench drives a second set of
+       shifters through 0.5 ns ramps.
+     - the stress bench at ff_hot and sf_cold

@@ -111,8 +111,12 @@ machine, together with ngspice 45 with OSDI, Magic and Netgen, KLayout, the
 IHP SG13G2 kit under `$PDK_ROOT` with its Python (`$PYTHON_EXE`, which has the
 klayout module), Python 3.11 or newer, Icarus Verilog 13, make and patch. The
 sequencer's flow also needs OpenROAD-flow-scripts with OpenROAD and Yosys under
-`$FLOW_HOME` (`/opt/orfs/flow` when it is unset). `make setup` installs
-matplotlib, which only the plotting targets use. Only a run whose last line reads
+`$FLOW_HOME` (`/opt/orfs/flow` when it is unset). `PYTHON_EXE` must be set,
+and the Makefile stops with a message when it is not. `make setup` installs
+gdstk into the kit's Python and matplotlib, which only the plotting targets use.
+`.ci/run` installs make, patch, Python and Icarus Verilog from Debian's packages
+where they are missing, and fails when ngspice, Magic, Netgen, KLayout or
+signoff is. Only a run whose last line reads
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything still failing is
 on the pending list (`signoff/pending`), which `make test` prints first.
 
@@ -133,7 +137,7 @@ datasheet RUN="..."` redraws the datasheet's table and curves from that run.
 ## The drawn row
 
 `layout/cell_row.py` draws `cell_row` with the kit's PCells, placed and wired
-in gdstk, and writes `build/gds/cell_row.gds`. The row is 380 x 35.5 um: a
+in gdstk, and writes `build/gds/cell_row.gds`. The row is 380 x 36.15 um: a
 dummy cell at each end, the 16 cells at a 20 um pitch, and the precharge nMOS
 at the amplifier end. A cell holds, from the bottom, a vss tap rail, the
 compensating junction, the storage gate, a second vss tap rail, the read
@@ -144,9 +148,16 @@ switches. The dummies have every terminal on vss, so LVS drops them.
 
 | Metal | Carries |
 |---|---|
-| Metal1 | device wiring, the two vss tap rails, a vss strip under the shield, the storage node's one crossing of the bus bundle |
-| Metal2 | wbus, rbus, the vss shield between them, a vss guard between rbus and the read band's vdda rail, both vdda rails, the storage-node strap over the storage gate |
+| Metal1 | device wiring, the two vss tap rails, a vss strip under the shield, a vss fence over every switch gate between its storage-node and bus strips, the storage node's one crossing of the bus bundle |
+| Metal2 | wbus, rbus, the vss shield between them, vss guards between each bus and its band's vdda rail, both vdda rails, the storage-node strap over the storage gate |
 | Metal3 | switch lines and presw up to the top edge, where their pins are, and the strap joining the two vdda rails |
+
+Each switch meets the storage node at one end of its gate and its bus at the
+other, and the 0.16 um fence runs over the gate between the two strips, tied to
+vss past the gate contacts. A write that lands during a read moves the written
+cell's storage node with wbus, so without the fences each storage node's
+0.33 fF to rbus moved a read by about 0.6 mV of written level a write, and
+three writes fall in one transfer.
 
 signoff checks the row in `signoff/cell_row.toml` with the kit's KLayout DRC
 deck and with Magic and Netgen for LVS, and its pex is Magic's capacitance
@@ -157,20 +168,34 @@ would leave the compensating junction 30% short, so `layout/junctions.py`
 gives each such device its measured diffusion twice, and both configurations
 simulate that netlist through signoff's `extracted` key.
 
-| Net | Extracted capacitance |
-|---|---|
-| wbus | 108.1 fF (51.8 fF to vss, 46.5 fF to vdda) |
-| rbus | 140.7 fF (125.8 fF to vss, 4.7 fF to vdda) |
-| each storage node | 17.80 fF, the same within 0.001 fF in all 16 cells (16.0 fF to vss, 0.73 fF to vdda, 0.34 fF to wbus, 0.33 fF to rbus, 0.05 to 0.13 fF to each of its own switch lines) |
-| wbus to rbus | none that Magic reports |
+| Net | Before the fences (87ee6ca) | With the fences and the wbus guard (17c461d) |
+|---|---|---|
+| wbus | 108.1 fF (51.8 fF to vss, 46.5 fF to vdda) | 122.9 fF (115.3 fF to vss, 3.4 fF to vdda) |
+| rbus | 140.7 fF (125.8 fF to vss, 4.7 fF to vdda) | 150.0 fF (141.7 fF to vss, 3.9 fF to vdda) |
+| each storage node | 17.80 fF (16.0 fF to vss, 0.73 fF to vdda) | 17.80 fF (16.76 fF to vss, 0.66 fF to vdda) |
+| storage node to wbus | 0.341 fF | 0.061 fF |
+| storage node to rbus | 0.329 fF | 0.045 fF |
+| wbus to rbus | none that Magic reports | none that Magic reports |
 
-These come from `make layout` on commit 87ee6ca. The row's own coupling row
-holds the charge that a 1 V wbus step puts onto rbus during a read, which
-reaches rbus mainly through the read cell's 0.34 fF to wbus. It gave 0.61 to
-0.64 mV of written level in the run above, against 1 mV, a tenth of the
-pattern row's 10 mV. With the shield left floating (the planted fault) the
-same run gave 22.4 to 23.3 mV. We have not checked how much of each storage
-node's 16.0 fF to vss Magic takes from under the storage gate, where the
+These come from `make layout` on the two commits, and every one of the 16
+cells extracts the same. What coupling is left comes almost entirely from the
+storage node's Metal1 crossing under the two buses. The row's own rows are
+judged on this extraction at tt, ss_cold and ff_hot. `coupling` holds the
+charge that a 1 V wbus step puts onto rbus during a read, with no cell written,
+to 1 mV of written level. `write_during_read` writes a second cell across the
+same step, so its storage node's coupling to rbus counts too, and holds the
+shift to 0.3 mV, because three writes fall in one transfer.
+
+| Row | Limit | Before the fences | With the fences |
+|---|---|---|---|
+| coupling | 1 mV | 0.610 to 0.635 mV | {COUPLING} |
+| write_during_read | 0.3 mV | 1.207 to 1.248 mV | {WDR} |
+
+The figures before the fences come from `signoff sim` of the extended bench on
+the drawing of commit 610a973, and those with them from the clean-clone CI run
+of commit {CI_COMMIT}. With the shield left floating (the planted fault) the
+coupling row read {FLOAT} in that run. We have not checked how much of each
+storage node's 16.8 fF to vss Magic takes from under the storage gate, where the
 gate's model already holds the capacitance. At most about 10 fF would be
 counted twice, which would raise the read gain by under 2% in every cell alike.
 
@@ -227,11 +252,13 @@ of extraction rules.
 
 ## Corner crossings
 
-Before the corners were closed, each block's shortest bench ran once at four
-crossings of the specification's ranges that the locked corners leave out,
-with `make crossings` on the schematic of commit 4197788 (before the row was
-drawn). `crossings/weirpipe.toml` includes the sign-off configuration and adds
-the four corners, and it sits outside `signoff/`, so CI does not run it.
+Each block's shortest bench runs at four crossings of the specification's
+ranges that the locked corners leave out, with `make crossings`.
+`crossings/weirpipe.toml` includes the sign-off configuration and adds the four
+corners, and it sits outside `signoff/`, so CI does not run it. The table comes
+from `make crossings` on the extracted row with the full-latch shifters, run on
+commit 5cdc68a and, for the read loop and the two pipeline runs, again on
+commit 0fe9547, which only added the operating-point shunt described below.
 
 | Crossing | Process | VDDA | VDDL | Temperature | Passives |
 |---|---|---|---|---|---|
@@ -242,21 +269,30 @@ the four corners, and it sits outside `signoff/`, so CI does not run it.
 
 | Bench (block) | Figure | ss_cold_high | ff_hot_low | ss_fast_passives | ff_slow_passives | Limit |
 |---|---|---|---|---|---|---|
-| edges (level shifter) | switch-edge gap | 1.157 ns | 1.221 ns | 1.025 ns | 1.372 ns | 1 ns or more |
-| edges | worst shifter delay | 1.864 ns | 1.720 ns | 1.727 ns | 1.722 ns | no row |
-| write_loop (driver, mux, bias) | phase margin, with a cell / wbus alone | 77.6 / 86.4 deg | 69.1 / 72.4 deg | 72.3 / 74.4 deg | 74.5 / 83.3 deg | 55 deg or more |
-| write_loop | operating-point offset | 0.091 mV | 0.113 mV | 0.153 mV | 0.043 mV | 20 mV or less |
-| read_loop (amplifier, follower) | phase margin, reset / gap / transfer | 71.8 / 82.0 / 92.7 deg | 68.9 / 81.9 / 97.8 deg | 68.0 / 81.0 / 98.3 deg | 72.7 / 82.9 / 93.9 deg | 60 deg or more |
-| read_loop | worst operating-point offset | 0.287 mV | 0.859 mV | 0.212 mV | 3.14 mV | 20 mV or less |
-| settling (row, amplifier) | error at 80 ns | 0.0098 mV | 0.0403 mV | 0.0386 mV | 0.0083 mV | 1 mV or less |
-| pipeline (channel) | worst error / INL | 1.386 mV / 0.094% | 0.486 mV / 0.033% | not run | not run | 10 mV / 0.5% |
+| edges (level shifter) | switch-edge gap | 1.154 ns | 1.222 ns | 1.027 ns | 1.396 ns | 1 ns or more |
+| edges, 8 samples | switch-edge gap | 1.152 to 1.168 ns | 1.220 to 1.236 ns | 1.025 to 1.039 ns | 1.393 to 1.412 ns | 1 ns or more |
+| edges | worst shifter delay | 1.877 ns | 1.787 ns | 1.790 ns | 1.761 ns | under 2 ns |
+| write_loop (driver, mux, bias) | phase margin, with a cell / wbus alone | 87.6 / 93.9 deg | 80.9 / 83.7 deg | 82.2 / 83.8 deg | 86.7 / 93.5 deg | 55 deg or more |
+| write_loop | operating-point offset | 0.248 mV | 0.689 mV | 0.191 mV | 0.741 mV | 20 mV or less |
+| read_loop (amplifier, follower) | phase margin, reset / gap / transfer | 80.7 / 90.0 / 93.3 deg | 77.9 / 90.5 / 96.1 deg | 76.7 / 90.0 / 96.4 deg | 81.2 / 90.5 / 93.9 deg | 60 deg or more |
+| read_loop | worst operating-point offset | 1.246 mV | 0.754 mV | 1.170 mV | 1.601 mV | 20 mV or less |
+| settling (row, amplifier) | error at 80 ns | 0.0206 mV | 0.0286 mV | 0.0509 mV | 0.0066 mV | 1 mV or less |
+| pipeline (channel) | worst error / INL | 1.754 mV / 0.096% | 1.593 mV / 0.112% | not run | not run | 10 mV / 0.5% |
 
-Every row was met. The switch-edge gap comes closest, at 1.025 ns with fast
-passives, because the bcs rppd shortens the RC that delays the pMOS gate. In
-one more run of the same schematic, eight fixed-seed samples at that crossing
-gave 1.017 to 1.048 ns. A trial with a 10% longer resistor lifted the gap there
-to 1.10 ns but slowed the shifter's turn-off at ss_cold from 1.88 to 1.97 ns,
-against a 2 ns budget, so the resistor was left as it is.
+Every row was met. The first run found two failures, both of the operating
+point at ss with 3.6 V and -40 C. In read_loop's gap and transfer phases, and
+in the pipeline deck, every storage node sat behind open switches with no DC
+path but junction leakage, so gmin stepping, source stepping and then the
+transient operating point failed (the read loop printed 993 mV of offset at
+ss_cold_high and 1196 mV at ss_fast_passives). The same read_loop failure was
+there on the extracted row of commit 00a0f85, so it was not new. Both decks now
+set `rshunt` to 1 TOhm, which gives every node a DC path and leaks under 3 pA.
+In the pipeline at tt the shunt moved single reads by up to 0.13 mV both ways
+(`signoff sim` at tt: 1.53 mV and 0.092% on commit 5cdc68a, 1.43 mV and 0.088%
+on commit 7045810), which is the
+spread of the deck's time steps rather than a leak. The switch-edge gap still
+comes closest with fast passives, at 1.025 ns under mismatch, because the bcs
+rppd shortens the RC that delays the pMOS gate.
 
 ## Sequencer and test mode
 
@@ -296,10 +332,10 @@ its pointers and controls from the sequencer. `benches/sequencer.spice` loads
 `tb/sequencer_cosim.sv` with the RTL into ngspice's d_cosim (Icarus), which
 `make cosim` compiles into `build/rtl/`. Every bridge has its delay and levels
 set in that file: the requests enter through adc_bridge at half of vddl with
-0.1 ns, d_cosim adds 0.5 ns, and dac_bridge drives the stdcell pointer buffers
+0.1 ns, d_cosim adds 1.5 ns, and dac_bridge drives the stdcell pointer buffers
 from 0 to vddl with 0.2 ns edges. The sequencer runs a capture, so the writes
-start at 38 ns and each read trails its write by 25 ns, as the pointer sources
-did before. Three traps of ngspice 45 shaped the wrapper:
+start at 39 ns and each read trails its write by 25 ns, as the pointer sources
+did before. Four traps of ngspice 45 shaped the wrapper:
 
 - ivlng hangs on the first change of an output port wider than 32 bits, so the
   38 outputs leave on two Verilog ports. ngspice sees one output vector.
@@ -312,11 +348,16 @@ did before. Three traps of ngspice 45 shaped the wrapper:
   wrapper inverted and an inverting bridge turns them back, so both lines are
   high at the operating point, as they are at idle. With them low the operating
   point failed and fell back to a transient one.
+- An output that Icarus makes inside a time step, later than d_cosim's delay
+  before the step's end, makes d_cosim truncate the step, and when ngspice cuts
+  the retried step short again it ends before Icarus's time and the run stops
+  on a time reversal. The delay is 1.5 ns, more than the 1 ns largest step, so
+  no step is ever truncated. With 0.5 ns, the run at tt stopped at 772 ns once
+  the read's load had grown to 2 pF.
 
 ngspice also drops trtol to 1 in a deck with XSPICE devices, so the pipeline
-deck sets `xtrtol` to keep the other decks' 10. At tt the bench then took 445
-CPU seconds (`signoff sim` on commit 767ffab) and read
-0.988 mV of pattern error and 0.0643% INL on the extracted row.
+deck sets `xtrtol` to keep the other decks' 10. The pipeline deck also sets
+`rshunt` (see Corner crossings).
 
 ## How it works
 
@@ -342,23 +383,35 @@ model leaks 0.3 to 0.9 nA whatever its size (see `doc/failures.rst`). Write
 and read switches are transmission gates near 3 kOhm (nMOS 2/0.6 um, pMOS
 4/0.5 um).
 
-**Write path.** A transmission-gate mux picks vin or vtest. The write driver is
-a two-stage Miller amplifier in unity gain (nMOS input pair, 110 uA, pMOS
-output stage with a 330 uA cascoded sink, 0.3 pF cap_cmim and a 1.6 kOhm rppd
-nulling resistor), which senses the write bus through its own `fb` pin.
+**Write path.** A transmission-gate mux, four times the size of a write switch,
+picks vin or vtest. The write driver is a two-stage amplifier in unity gain
+(nMOS input pair at 20/0.6 um and 110 uA, pMOS output stage with a 330 uA
+cascoded sink), which senses the write bus through its own `fb` pin. Its
+0.46 pF Miller capacitor returns to the first stage's output through a
+common-gate nMOS buffer, and a replica of the buffer on the mirror side
+supplies its 110 uA. Tied straight to the first stage, the capacitor held the
+output gate to wbus, so a 10 mV step on vdda reached the written level nearly
+whole (the driver rejected the supply by 11.8 dB at 40 MHz, and by 30 dB with
+the buffer).
 
 **Read path.** The read bus is held at vref by a folded-cascode charge
 amplifier with a pMOS input pair, a gain-boosted output cascode and a 0.65 pF
-cap_cmim feedback capacitor, reset by a 10/0.6 um nMOS. A read empties the cell
-onto the feedback capacitor, so aout falls from about 1.6 V by the written
-level times Cs/Cf (about 0.8). A pMOS follower in its own well, biased at
-300 uA, drives `out`.
+cap_cmim feedback capacitor, reset by a 10/0.6 um nMOS, and a 2 pF load at
+aout that sets the read's noise bandwidth. A read empties the cell onto the
+feedback capacitor, so aout falls from about 1.6 V by the written level times
+Cs/Cf (about 0.8). A pMOS follower in its own well, biased at 300 uA, drives
+`out`.
 
 **Level shifters.** Each of the 35 pointer and control bits has its own
 shifter. When a switch opens, the nMOS gate line falls first and the pMOS gate
 line rises only after a poly-resistor delay, at least 1 ns later at every
 corner. Opening the nMOS half first keeps the charge injection smooth over the
-range.
+range. The latch is a full one: each node is pulled down by a logic nMOS under
+an sg13_hv cascode whose gate sits on vddl, hold nMOS keep the low node at vss,
+and each cross-coupled pull-up has its switched device on the node side. The
+first shifter let a released node float, and the opposite node's 3.6 V fall
+drove it to -0.6 V, where its n+ drain injected into the substrate and a keeper
+saw 4.2 V across its gate.
 
 **Bias.** The 10 uA reference flows into a diode (`ibias` is the nMOS
 reference line), and the bias block derives the pMOS line and the wide-swing
