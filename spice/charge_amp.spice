@@ -34,9 +34,10 @@ XMtop_right top_right mirror vdda vdda sg13_hv_pmos w=50u l=0.6u ng=10
 XMcascode_top_left mirror vbpc top_left vdda sg13_hv_pmos w=60u l=0.5u ng=10
 XMcascode_top_right aout vbpc top_right vdda sg13_hv_pmos w=60u l=0.5u ng=10
 
-* Output load, 2.0 pF. It sets the noise bandwidth of the read, and 1.0 pF left 33 uV more
-* read noise at tt. It also lifts the reset margin at ff_hot from 70 to 79 degrees.
-XCload aout vss cap_cmim w=37u l=37u
+* Output load, 1.7 pF. It sets the read's noise bandwidth, and 1.0 pF left 26 uV more read
+* noise at tt. A heavier load slows the reset, which then leaves part of each read on Cf for
+* the next: at fs_hot the INL went from 0.034% (1.0 pF) to 0.13% here and 0.26% at 2.0 pF.
+XCload aout vss cap_cmim w=34u l=34u
 
 * feedback capacitor, 0.65 pF for a read gain near 0.8
 XCf rbus aout cap_cmim w=20.8u l=20.8u
