@@ -250,7 +250,7 @@ are closed here.
      - The reset phase is taken at c - (C_rbus/Cf) a, the charge that the
        transfer leaves on Cf, with C_rbus/Cf measured in the deck, and the
        source resistors are silent in the figure with their share printed
-       apart. The stretch was then pursued with a 2 pF read load, a wider
+       apart. The stretch was then pursued with a 1.7 pF read load, a wider
        input mux and a wider write-driver input pair.
      - the noise bench (row ``read_noise``, stretch)
    * - 21

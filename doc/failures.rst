@@ -317,19 +317,35 @@ blocks and the extracted row.
 #. The charge amplifier's output load at 1.5 pF instead of 1.0 pF gave
    344.0 uV, and at 2.0 pF 331.3 uV, with the reset phase margin at ff_hot up
    from 70.0 to 79.3 degrees and the transfer crossover there down from 45 to
-   26 MHz. It costs no power, but the slower reset recovery raised the
-   pipeline's worst pattern error at tt from 1.04 to 1.34 mV and its INL from
-   0.059% to 0.080% (``signoff sim`` of the pipeline at tt on the same tree).
-   The load is now 2.0 pF.
+   26 MHz. The load costs no power.
 #. The write driver's buffered compensation, which the analog supply square
    needs, put three times the pair's current through sinks and a mirror whose
    noise reaches the input through the pair's gm. The write share rose from
-   227 to 313 uV and the estimate to 396.2 uV. The input pair at 20/0.6 um
-   instead of 10/1 um (gm/ID from 6 to 9), with Cc from 0.38 to 0.46 pF for 7
-   dB of gain margin and the wider input mux of the first attempt, brought the
-   estimate to 337.3 uV. The write loop keeps 78.7 degrees at ff_hot, its
-   worst, and the tail slews Cc at 0.24 V/ns. The pipeline at tt then read
-   1.53 mV and 0.092% INL.
+   227 to 313 uV and the estimate to 396.2 uV with the 2.0 pF load. The input
+   pair at 20/0.6 um instead of 10/1 um (gm/ID from 6 to 9), with Cc from
+   0.38 to 0.46 pF for 7 dB of gain margin and the wider input mux of the
+   first attempt, brought the estimate to 337.3 uV. The write loop keeps 78.7
+   degrees at ff_hot, its worst, and the tail slews Cc at 0.24 V/ns.
+
+The clean-clone CI run of commit b72f68c then read 3.47 mV of pattern error
+and 0.258% INL at fs_hot, against 1.25 mV and 0.095% at the worst corner
+before. A heavier load slows the reset, which then leaves part of each read on
+Cf for the next read, and the scrambled levels turn that into INL. The
+pipeline at fs_hot with the old driver and the 2.0 pF load gave the same
+(3.56 mV, 0.263%). With the final driver, the load sets both figures
+(``signoff sim`` of the noise bench at tt and the pipeline at fs_hot):
+
+========  ==============  ====================  ===============
+Load      Noise at tt     Pattern at fs_hot     INL at fs_hot
+========  ==============  ====================  ===============
+1.0 pF    370.3 uV        0.46 mV               0.034%
+1.54 pF   349.9 uV        0.96 mV               0.071%
+1.73 pF   344.5 uV        1.68 mV               0.126%
+2.05 pF   337.3 uV        3.47 mV               0.258%
+========  ==============  ====================  ===============
+
+The load is now 1.73 pF, which keeps 5 uV below the stretch goal at tt and
+leaves the INL at fs_hot at a quarter of its 0.5% limit.
 
 Sequencer in d_cosim stopped on a time reversal
 -----------------------------------------------

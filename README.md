@@ -396,7 +396,7 @@ the buffer).
 
 **Read path.** The read bus is held at vref by a folded-cascode charge
 amplifier with a pMOS input pair, a gain-boosted output cascode and a 0.65 pF
-cap_cmim feedback capacitor, reset by a 10/0.6 um nMOS, and a 2 pF load at
+cap_cmim feedback capacitor, reset by a 10/0.6 um nMOS, and a 1.7 pF load at
 aout that sets the read's noise bandwidth. A read empties the cell onto the
 feedback capacitor, so aout falls from about 1.6 V by the written level times
 Cs/Cf (about 0.8). A pMOS follower in its own well, biased at 300 uA, drives
