@@ -256,9 +256,10 @@ Each block's shortest bench runs at four crossings of the specification's
 ranges that the locked corners leave out, with `make crossings`.
 `crossings/weirpipe.toml` includes the sign-off configuration and adds the four
 corners, and it sits outside `signoff/`, so CI does not run it. The table comes
-from `make crossings` on the extracted row with the full-latch shifters, run on
-commit 5cdc68a and, for the read loop and the two pipeline runs, again on
-commit 0fe9547, which only added the operating-point shunt described below.
+from one `make -j3 crossings` on commit 2579ea5, on the extracted row with the
+full-latch shifters, the operating-point shunt described below and the read's
+1.7 pF load. The edges and write_loop figures are the same as those of commit
+5cdc68a, before the shunt and the load.
 
 | Crossing | Process | VDDA | VDDL | Temperature | Passives |
 |---|---|---|---|---|---|
@@ -274,10 +275,10 @@ commit 0fe9547, which only added the operating-point shunt described below.
 | edges | worst shifter delay | 1.877 ns | 1.787 ns | 1.790 ns | 1.761 ns | under 2 ns |
 | write_loop (driver, mux, bias) | phase margin, with a cell / wbus alone | 87.6 / 93.9 deg | 80.9 / 83.7 deg | 82.2 / 83.8 deg | 86.7 / 93.5 deg | 55 deg or more |
 | write_loop | operating-point offset | 0.248 mV | 0.689 mV | 0.191 mV | 0.741 mV | 20 mV or less |
-| read_loop (amplifier, follower) | phase margin, reset / gap / transfer | 80.7 / 90.0 / 93.3 deg | 77.9 / 90.5 / 96.1 deg | 76.7 / 90.0 / 96.4 deg | 81.2 / 90.5 / 93.9 deg | 60 deg or more |
-| read_loop | worst operating-point offset | 1.246 mV | 0.754 mV | 1.170 mV | 1.601 mV | 20 mV or less |
-| settling (row, amplifier) | error at 80 ns | 0.0206 mV | 0.0286 mV | 0.0509 mV | 0.0066 mV | 1 mV or less |
-| pipeline (channel) | worst error / INL | 1.754 mV / 0.096% | 1.593 mV / 0.112% | not run | not run | 10 mV / 0.5% |
+| read_loop (amplifier, follower) | phase margin, reset / gap / transfer | 79.1 / 88.7 / 93.0 deg | 76.1 / 89.1 / 96.2 deg | 74.8 / 88.5 / 96.6 deg | 79.6 / 89.2 / 93.8 deg | 60 deg or more |
+| read_loop | worst operating-point offset | 1.246 mV | 0.312 mV | 1.170 mV | 0.859 mV | 20 mV or less |
+| settling (row, amplifier) | error at 80 ns | 0.0197 mV | 0.0520 mV | 0.0496 mV | 0.0275 mV | 1 mV or less |
+| pipeline (channel) | worst error / INL | 1.643 mV / 0.093% | 0.755 mV / 0.050% | not run | not run | 10 mV / 0.5% |
 
 Every row was met. The first run found two failures, both of the operating
 point at ss with 3.6 V and -40 C. In read_loop's gap and transfer phases, and
