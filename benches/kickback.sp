@@ -3,6 +3,11 @@ weirpipe kickback: reads of three levels with and without a square on the logic 
 
 .param kick=0
 
+* At ss_cold the quiet pass's operating point failed gmin and source stepping and started from
+* ngspice's transient fallback, while the other passes converged. 1 TOhm from every node to
+* ground gives the storage nodes behind open switches a DC path, and every pass leaks alike.
+.option rshunt=1e12
+
 * The analog supply pass can be left out with supply_square=0. Its square goes on the Vdda
 * source itself because a source in series with Vdda stalls the operating point's gmin stepping.
 .param supply_square=1

@@ -360,3 +360,19 @@ leave 1.5 ns after each edge, so every output falls within its step's delay
 and no step is truncated. The writes start at 39 ns and the reads at 64 ns,
 1 ns later than before, and the reads still sample 1 ns before the next
 precharge.
+
+Kickback reference pass started from a transient operating point
+----------------------------------------------------------------
+
+In the clean-clone CI run of commit 74d32e4, signoff noted that one kickback
+operating point had converged only by ngspice's transient fallback. It was the
+quiet pass at ss_cold: dynamic gmin, true gmin and source stepping all failed,
+while the passes with the squares, which share the deck and its sources at
+t = 0, converged by dynamic gmin stepping. The shift is the difference between
+those passes, so part of it was the different start. The row still read
+0.0225 mV against 1 mV, from a shift of 16.9 uV at ``out`` for the 1.6 V
+cell. The deck now sets ``rshunt`` to 1 TOhm, as the pipeline and read_loop
+decks do, so the storage nodes behind open switches have a DC path. Every pass
+then converges at all five corners. ``signoff sim`` of the deck at each corner
+read 0.0108 mV at ss_cold (-4.1 uV at ``out`` for the 1.6 V cell), and the
+other corners moved by under 0.05 uV in kickback and 0.5 uV in vdda_square.
