@@ -217,7 +217,7 @@ block runs on the extracted row at the same corner, and model_gain compares it
 with a whole-channel run on the extracted row. The logic rows come from Icarus
 (RTL) and the routed sequencer.
 
-The table comes from ``make test`` of commit 07d5839 on a clean clone, and
+The table comes from ``make test`` of commit 9340674 on a clean clone, and
 ``make datasheet`` generates it from that run's folder.
 
 .. include:: electrical.rst
@@ -225,26 +225,43 @@ The table comes from ``make test`` of commit 07d5839 on a clean clone, and
 A few rows need a word. Droop, kickback and the pedestal spread are differences
 of two reads of a few microvolts, formed inside the decks, so they resolve
 better than 0.001 uV at ``out``. The read noise is a stretch goal, estimated
-from .noise with the sampled kT/C added, and it is missed. Its write share runs
-above what was budgeted for the driver and the sampled kT/C. The pattern and
-INL rows come from the pipeline bench, whose pointers and controls come from
-the sequencer through d_cosim.
+from .noise with the sampled kT/C added. It meets 350 uV at tt with the read
+amplifier's 1.73 pF load, but the deck weighs the reset sample by C_rbus/Cf
+from AC runs with vref driven, which leave out the sense transistor's gate
+charge, so the reset share may read low. The pattern and INL rows come from the
+pipeline bench, whose pointers and controls come from the sequencer through
+d_cosim.
 
-On the extracted row, a cell written during a read moves that read by about
-0.6 mV of written level for a 1 V step (pedestal and pipeline benches in the
-clean-clone run of commit 87ee6ca), because each storage node has 0.33 fF to
-rbus through its own read switch (signoff's extraction in ``make layout``). In
-a capture, reads 0 to 3 overlap later writes. Every row holds with this in it.
+A review's block runs found that the 1.73 pF load slows the 15 ns reset at the
+3.0 V corners, so a read keeps a trace of the read before it. The scrambled levels of the pipeline bench turn
+that into the larger pattern error at ss_cold and INL at fs_hot in the table.
+No row holds this memory yet.
+
+A write that lands during a read moves the written cell's storage node, which
+couples to rbus. Each switch gate carries a vss fence between its storage-node
+and bus strips, which leaves each storage node 0.045 fF to rbus and 0.061 fF to
+wbus (signoff's extraction in ``make layout``), and one write of a 1 V step
+moves a read by 0.19 mV of written level (row write_during_read of the storage
+row's own configuration, same run). In a capture, reads 0 to 3 overlap later
+writes, and every row holds with this in it.
 
 Overstress and mismatch
 -----------------------
 
-At vdda = 3.6 V the level shifters put more than the HV devices' gate rating
-across some gates. The SG13G2 Process Specification (sections 2.4 and 2.5)
-rates the gate-source voltage of sg13_hv_nmos at 3.3 V for L of 0.6 um or more
-and of sg13_hv_pmos for L of 0.5 um or more. The stress bench holds every
-device over one write and one read and prints the worst terminal voltages of
-each class (commit 07d5839, ``make test`` on a clean clone, schematic shifters and cells):
+The specification's analog supply reaches 3.6 V, and the SG13G2 Process
+Specification (sections 2.4 and 2.5) rates the gate-source voltage of
+sg13_hv_nmos at 3.3 V for L of 0.6 um or more and of sg13_hv_pmos for L of
+0.5 um or more. Every gate that swings rail to rail therefore sees 9% above
+its rating at DC whenever vdda is at the top of its range. That overstress is
+set by the supply range and is not a design choice. What the design controls
+is that no node rings past its rails, and rows of our own hold it: every HV
+gate-source and gate-drain voltage within 3.7 V, every n+ node no more than
+0.3 V below the substrate, and every p+ node no more than 0.3 V above its
+n-well. The stress bench drives one set of level shifters through the stdcell
+buffers and a second set through 0.5 ns ramps, the sequencer's slowest
+allowed edge, over a write and a read, and prints the worst terminal voltages
+of each class (``make test`` of commit 9340674 on a clean clone, schematic
+shifters and cells):
 
 .. list-table::
    :header-rows: 1
@@ -252,50 +269,54 @@ each class (commit 07d5839, ``make test`` on a clean clone, schematic shifters a
    * - Class and terminals
      - ff_hot
      - sf_cold
-     - Rating
-   * - sg13_hv_pmos, gate to source (a shifter keeper)
-     - 4.15 V
-     - 4.20 V
-     - 3.3 V
-   * - sg13_hv_nmos, gate to drain
-     - 4.07 V
-     - 4.10 V
-     - 3.3 V
-   * - sg13_hv_nmos, gate to source
-     - 3.77 V
-     - 3.74 V
-     - 3.3 V
+     - Limit
+   * - sg13_hv_nmos, gate to source and gate to drain
+     - 3.682 and 3.686 V
+     - 3.657 and 3.676 V
+     - 3.7 V
+   * - sg13_hv_pmos, gate to source and gate to drain
+     - 3.685 and 3.686 V
+     - 3.649 and 3.658 V
+     - 3.7 V
+   * - n+ drain or source below the substrate
+     - 0.162 V
+     - 0.110 V
+     - 0.3 V
+   * - p+ drain or source above its n-well
+     - 0.113 V
+     - 0.176 V
+     - 0.3 V
    * - sg13_hv_nmos and sg13_hv_pmos, drain to source
-     - 3.95 and 4.15 V
-     - 3.97 and 4.20 V
+     - 3.78 and 3.96 V
+     - 3.72 and 3.77 V
      - 5.3 V
    * - logic nMOS and pMOS in the shifters, any two terminals
-     - 1.34 V
-     - 1.11 V
+     - 1.36 V
+     - 1.16 V
      - 1.65 V (gate), 2.0 and 2.2 V (drain to source)
    * - any junction
-     - 4.15 V
-     - 4.20 V
+     - 3.96 V
+     - 3.66 V
      - 12 V
 
-Every HV gate overstress is in a level shifter. Each input edge couples
-through the 20 um pull-downs' gate-drain overlap and drives the cross-coupled
-nodes below ground and above vdda for up to 0.5 ns. At 3.3 V (tt) one
-``signoff sim`` run of the bench on commit 87ee6ca gave 3.89 V. The
-drain-source voltages, the junctions and the logic devices stay inside their
-ratings, and each of them has a row above. The gate overstress has none and is
-not fixed.
+The level shifter is a full latch. Its pull-downs are logic nMOS under
+sg13_hv cascodes whose gates sit on vddl, hold nMOS keep the low node at vss,
+and each cross-coupled pull-up has its switched device on the node side. The
+first shifter let a released node float, and the opposite node's fall drove
+it to -0.6 V and put 4.20 V across a keeper's gate (``doc/failures.rst``). No
+junction is now forward-biased by more than 0.176 V, and 0.3 V of forward bias
+passes under a ten-thousandth of the current of 0.6 V at 85 C, so no node
+injects into the substrate under the storage junctions.
 
 Mismatch runs take 8 fixed-seed samples of the kit's mismatch sections. The
-pedestal spread of the 16 cells, referred to the written level, is 0.67 to
-0.97 mV (sigma over the cells, pedestal bench at tt, extracted row, ``make
-test`` of commit 07d5839). The write driver's input offset is 0.72 to 6.78 mV
-and the read amplifier's 0.31 to 4.61 mV (offsets bench at tt, schematic, same
-run). Both amplifiers serve all 16 cells,
-so their offsets move every level and every read alike and drop out of the
-pedestal spread. The switch-edge gap, the time by which the nMOS switch gate
-falls before the pMOS gate rises, is 1.104 ns at worst under mismatch at
-sf_cold (edges bench at tt and sf_cold, schematic, same run).
+pedestal spread of the 16 cells, referred to the written level, is 0.26 to
+0.44 mV (sigma over the cells, pedestal bench at tt, extracted row, same run).
+The write driver's input offset is 1.17 to 4.92 mV and the read amplifier's
+0.15 to 5.82 mV (offsets bench at tt, schematic, same run). Both amplifiers
+serve all 16 cells, so their offsets move every level and every read alike and
+drop out of the pedestal spread. The switch-edge gap, the time by which the
+nMOS switch gate falls before the pMOS gate rises, is 1.105 ns at worst under
+mismatch at sf_cold (edges bench at tt and sf_cold, schematic, same run).
 
 Long records from the model
 ---------------------------
@@ -315,38 +336,39 @@ back:
      - INL
      - Worst error from the line
    * - tt
-     - -0.8377 V/V
-     - 0.0132%
-     - 0.132 mV
+     - -0.8378 V/V
+     - 0.0166%
+     - 0.166 mV
    * - ss_cold
-     - -0.7501 V/V
-     - 0.0152%
-     - 0.152 mV
+     - -0.7498 V/V
+     - 0.0115%
+     - 0.115 mV
    * - ff_hot
-     - -0.9469 V/V
-     - 0.0298%
-     - 0.298 mV
+     - -0.9470 V/V
+     - 0.0319%
+     - 0.319 mV
    * - sf_cold
-     - -0.8336 V/V
-     - 0.0249%
-     - 0.249 mV
+     - -0.8337 V/V
+     - 0.0218%
+     - 0.218 mV
    * - fs_hot
-     - -0.8427 V/V
-     - 0.0409%
-     - 0.409 mV
+     - -0.8422 V/V
+     - 0.0437%
+     - 0.437 mV
 
 The model's INL is lower than the pipeline bench's on transistors, because the
-model leaves out the write-bus coupling onto reads and the switch lines'
-kickback. ``make model-pedestal-map`` writes 2.6 V into each cell and reads it
-after holds of 0.1 to 10 us. The pedestal, the held level minus vin, is the
-same in all 16 cells at a corner (9.99 mV at fs_hot, 10.28 mV at ff_hot),
-because the extracted cells are alike and the model carries no mismatch. The
-cell-to-cell spread comes from the pedestal row above. The model's droop after
-10 us is 0.011 mV at fs_hot, from the leakage of a hold run with no switch line
-moving, while the droop bench on transistors gives 0.0205 mV after 4 us at
-ff_hot. Use the transistor figure for droop. Both records come from ``make model-linearity model-pedestal-map`` with the
-parameters of the model bench runs in ``make test`` of commit 07d5839, on a
-clean clone.
+model leaves out the write-bus coupling onto reads, the switch lines' kickback
+and the trace that a read leaves in the next. ``make model-pedestal-map``
+writes 2.6 V into each cell and reads it after holds of 0.1 to 10 us. The
+pedestal, the held level minus vin, is the same in all 16 cells at a corner
+(10.31 mV at fs_hot, 10.77 mV at ff_hot), because the extracted cells are alike
+and the model carries no mismatch. The cell-to-cell spread comes from the
+pedestal row above. The model's droop after 10 us is 0.011 mV at fs_hot, from
+the leakage of a hold run with no switch line moving, while the droop bench on
+transistors gives 0.0304 mV after 4 us at ff_hot. Use the transistor figure
+for droop. Both records come from ``make model-linearity model-pedestal-map``
+with the parameters of the model bench runs in ``make test`` of commit
+9340674, on a clean clone.
 
 Curves
 ------
@@ -355,14 +377,14 @@ Curves
 
    INL of the 16 levels that the pipeline bench writes in scrambled order and
    reads through the sequencer, at every corner, against each corner's
-   best-fit line (commit 07d5839, ``make test`` on a clean clone, extracted
+   best-fit line (commit 9340674, ``make test`` on a clean clone, extracted
    row). ``make datasheet`` draws it from that
    run's folder.
 
 .. figure:: read_transient.png
 
    A full-scale read with its transfer stretched to 400 ns (settling bench at
-   fs_hot, where the error at 80 ns is largest, commit 07d5839, ``make test`` on
+   fs_hot, where the error at 80 ns is largest, commit 9340674, ``make test`` on
    a clean clone, extracted row). The read
    switch closes at 120 ns, and the dashed line marks the 80 ns at which a read
    is taken. ``make datasheet`` draws it from the waveform that the bench
@@ -372,7 +394,7 @@ Curves
 
    Pedestal and droop of every cell over holds of 0.1 to 10 us (model, with its
    parameters from the model bench at ff_hot in ``make test`` of commit
-   07d5839). ``make model-plot``
+   9340674). ``make model-plot``
    draws it.
 
 Layout
@@ -382,10 +404,10 @@ Layout
 
    The drawn storage row, ``make plots`` (``layout/render.py``).
 
-The storage row is 380 x 35.5 um: a dummy cell at each end, the 16 cells at a
+The storage row is 380 x 36.15 um: a dummy cell at each end, the 16 cells at a
 20 um pitch, and the precharge nMOS at the amplifier end. The write bus and the
 read bus run apart with a grounded shield between them. The extraction in ``make
-layout`` gives each storage node 0.34 fF to wbus and 0.33 fF to rbus, and
+layout`` gives each storage node 0.061 fF to wbus and 0.045 fF to rbus, and
 nothing from wbus to rbus.
 
 .. figure:: sequencer.png
@@ -393,5 +415,5 @@ nothing from wbus to rbus.
    The routed sequencer, ``make flow-plot`` (``layout/render.py``).
 
 The sequencer is 190.5 x 190.5 um with 95 flip-flops, and its core is 42% full
-(flow bench in ``make test`` of commit 07d5839). The other blocks of the channel are not drawn yet. Their figures
+(flow bench in ``make test`` of commit 9340674). The other blocks of the channel are not drawn yet. Their figures
 above come from schematics with junction areas and estimated wire loads.

@@ -25,84 +25,111 @@ overstress and the mismatch figures, and the main curves.
 ## Results
 
 Every figure below comes from one `make test` run on a clean clone of commit
-07d5839 (`.ci/run`, 8 cores, empty HOME). `signoff run signoff/cell_row.toml` and
-`signoff run signoff/weirpipe.toml` both end SIGNOFF PASS, every planted fault is
-caught, and `signoff/pending` holds only the missed stretch row read_noise,
-under a key of our own. The storage row (cells, switches and
-precharge) is the drawn `cell_row`, extracted by signoff, in every bench that
-holds it. The other blocks are schematics with junction areas, and the shifter
-row carries estimated wire loads for the switch lines that run on to the seven
-other channels. The last column says what each figure was simulated on, and
-[the datasheet](doc/datasheet.rst) has the least, typical and greatest value
-of every row.
+9340674 (`.ci/run`, 8 cores, empty HOME). `signoff run signoff/cell_row.toml`
+and `signoff run signoff/weirpipe.toml` both end SIGNOFF PASS, every planted
+fault is caught, and `signoff/pending` lists only parts that are not built yet:
+the deconvolution readout, the test mode's records on transistors, the model's
+INL row, and the read-memory and power-up rows. The storage row (cells,
+switches and precharge) is the drawn `cell_row`, extracted by signoff, in every
+bench that holds it. The other blocks are schematics with junction areas, and
+the shifter row carries estimated wire loads for the switch lines that run on
+to the seven other channels. The last column says what each figure was
+simulated on, and [the datasheet](doc/datasheet.rst) has the least, typical
+and greatest value of every row.
 
 | Row | Limit | Best | Worst | Where | From |
 |---|---|---|---|---|---|
-| pattern_typical: worst pattern error after two-point calibration | 10 mV at tt |  | 0.988 mV | tt | extracted, sequencer in d_cosim |
-| pattern: the same at every corner | 10 mV | 0.894 mV | 1.249 mV | sf_cold | extracted, sequencer in d_cosim |
-| inl_typical: INL from a best-fit line | 0.3% at tt |  | 0.0643% | tt | extracted, sequencer in d_cosim |
-| inl: INL at every corner | 0.5% | 0.0586% | 0.0952% | sf_cold | extracted, sequencer in d_cosim |
-| droop: hold droop after 4 us | 3 mV at ff_hot |  | 0.0205 mV | ff_hot | extracted |
-| pedestal_sigma: 8 fixed-seed samples | 3 mV | 0.670 mV | 0.973 mV | tt, sample 1 | extracted |
-| kickback: read shift from a 100 mV square on vddl | 1 mV | 0.0022 mV | 0.0178 mV | fs_hot | extracted |
-| settling: read amplifier error at 80 ns | 1 mV | 0.011 mV | 0.052 mV | fs_hot | extracted |
-| read_amp_phase_margin: reset, gap and transfer | 60 deg or more | 97.4 deg | 69.8 deg | ff_hot, reset | extracted |
-| write_driver_phase_margin: with and without a cell | 55 deg or more | 83.0 deg | 65.3 deg | ff_hot, with a cell | extracted |
-| power: writing at 40 MHz and reading at 10 MHz | 10 mW at tt |  | 4.38 mW | tt | extracted |
-| model_gain: model read gain against the transistors | 1% | 0.0146% | 0.0818% | fs_hot | model against extracted |
+| pattern_typical: worst pattern error after two-point calibration | 10 mV at tt |  | 1.014 mV | tt | extracted, sequencer in d_cosim |
+| pattern: the same at every corner | 10 mV | 0.551 mV | 1.721 mV | ss_cold | extracted, sequencer in d_cosim |
+| inl_typical: INL from a best-fit line | 0.3% at tt |  | 0.0564% | tt | extracted, sequencer in d_cosim |
+| inl: INL at every corner | 0.5% | 0.0350% | 0.1255% | fs_hot | extracted, sequencer in d_cosim |
+| droop: hold droop after 4 us | 3 mV at ff_hot |  | 0.0304 mV | ff_hot | extracted |
+| pedestal_sigma: 8 fixed-seed samples | 3 mV | 0.264 mV | 0.439 mV | tt, sample 8 | extracted |
+| kickback: read shift from a 100 mV square on vddl | 1 mV | 0.0063 mV | 0.0210 mV | tt | extracted |
+| vdda_square: read shift from a 10 mV square on vdda | 1 mV | 0.414 mV | 0.733 mV | sf_cold | extracted |
+| settling: read amplifier error at 80 ns | 1 mV | 0.022 mV | 0.052 mV | fs_hot | extracted |
+| read_amp_phase_margin: reset, gap and transfer | 60 deg or more | 96.5 deg | 77.3 deg | ss_cold, reset | extracted |
+| write_driver_phase_margin: with and without a cell | 55 deg or more | 93.2 deg | 78.7 deg | ff_hot, with a cell | extracted |
+| power: writing at 40 MHz and reading at 10 MHz | 10 mW at tt |  | 5.04 mW | tt | extracted |
+| model_gain: model read gain against the transistors | 1% | 0.0073% | 0.2271% | fs_hot | model against extracted |
 | model_read_gain_window: the model's read gain | 1.02 V/V at ff_hot |  | 0.947 V/V | ff_hot | model |
 | logic_bench: failed checks of the sequencer bench | 0 |  | 0 |  | RTL and model |
 | logic_reset: outputs unknown after reset | 0 |  | 0 |  | RTL |
 | flow_setup_slack and flow_hold_slack, slow and fast with 5% derate | 0 ns or more |  | 1.095 ns and 0.068 ns | hold at fast | routed sequencer |
 | flow_route_violations | 0 |  | 0 |  | routed sequencer |
-| read_loop and write_loop operating points | 20 mV | 0.043 mV | 1.60 mV | ff_hot, read_loop | extracted |
-| switch_edge_gap: nMOS gate ahead of the pMOS gate | 1 ns or more | 1.288 ns | 1.112 ns | sf_cold | schematic |
-| switch_edge_gap_mismatch: 8 samples at tt and sf_cold | 1 ns or more | 1.219 ns | 1.104 ns | sf_cold, sample 7 | schematic |
-| write_driver_offset: 8 samples | 20 mV | 0.72 mV | 6.78 mV | tt, sample 2 | schematic |
-| read_amp_offset: 8 samples | 20 mV | 0.31 mV | 4.61 mV | tt, sample 5 | schematic |
-| stress: logic devices' gate voltages | 1.65 V | 1.09 V | 1.33 V | ff_hot | schematic |
-| stress: logic devices' drain-source voltage | 2.0 V (nMOS), 2.2 V (pMOS) | 1.10 V | 1.34 V | ff_hot | schematic |
-| stress: HV drain-source voltage | 5.3 V | 3.95 V | 4.20 V | sf_cold, pMOS | schematic |
-| stress: junctions | 12 V | 4.15 V | 4.20 V | sf_cold | schematic |
-| coupling (cell_row): 1 V wbus step during a read | 1 mV | 0.610 mV | 0.635 mV | ss_cold | extracted |
-| read_noise, stretch (.noise estimate) | 350 uV rms at tt |  | 397 uV rms, missed | tt | extracted |
+| read_loop and write_loop operating points | 20 mV | 0.082 mV | 1.27 mV | sf_cold, read_loop | extracted |
+| switch_edge_gap: nMOS gate ahead of the pMOS gate | 1 ns or more | 1.328 ns | 1.108 ns | sf_cold | schematic |
+| switch_edge_gap_mismatch: 8 samples at tt and sf_cold | 1 ns or more | 1.218 ns | 1.105 ns | sf_cold, sample 7 | schematic |
+| write_driver_offset: 8 samples | 20 mV | 1.17 mV | 4.92 mV | tt, sample 2 | schematic |
+| read_amp_offset: 8 samples | 20 mV | 0.15 mV | 5.82 mV | tt, sample 6 | schematic |
+| stress: HV gate to source and gate to drain, both input edges | 3.7 V | 3.649 V | 3.686 V | ff_hot | schematic |
+| stress: n+ forward bias against the substrate | 0.3 V | 0.110 V | 0.162 V | ff_hot | schematic |
+| stress: p+ forward bias against its n-well | 0.3 V | 0.113 V | 0.176 V | sf_cold | schematic |
+| stress: logic devices' gate voltages | 1.65 V | 1.11 V | 1.36 V | ff_hot | schematic |
+| stress: logic devices' drain-source voltage | 2.0 V (nMOS), 2.2 V (pMOS) | 1.14 V | 1.36 V | ff_hot | schematic |
+| stress: HV drain-source voltage | 5.3 V | 3.72 V | 3.96 V | ff_hot, pMOS | schematic |
+| stress: junctions | 12 V | 3.66 V | 3.96 V | ff_hot | schematic |
+| coupling (cell_row): 1 V wbus step during a read | 1 mV | 0.108 mV | 0.113 mV | ss_cold | extracted |
+| write_during_read (cell_row): a second cell written across the step | 0.3 mV | 0.192 mV | 0.197 mV | ss_cold | extracted |
+| read_noise, stretch (.noise estimate) | 350 uV rms at tt |  | 344.5 uV rms | tt | extracted |
 
 Droop, kickback and the pedestal spread are differences of two reads of a few
 microvolts. The decks read v(out) from the linearized waveform and form each
 difference in microvolts before printing it with six significant digits, so
 these rows resolve better than 0.001 uV at `out`. The read noise is a stretch
 goal and gates nothing. Its estimate integrates the .noise of the write, reset
-and transfer phases from 1 kHz to 10 GHz, and the write share runs above the
-180 uV budgeted for the driver and the sampled kT/C. The HV gates of the level
-shifters see up to 4.20 V against a 3.3 V rating at 3.6 V, which no row holds
-and which is not fixed (datasheet, Overstress and mismatch).
+and transfer phases from 1 kHz to 10 GHz. The deck takes the reset sample's
+weight, C_rbus/Cf, from AC runs with vref driven, which move the input pair's
+tail together with rbus, so the sense transistor's gate charge is left out and
+the reset share may read low. A weight from a transient from reset into
+transfer has not been run yet.
 
-On the extracted row, a cell written during a read moves that read by about
-0.6 mV of written level for a 1 V step (pedestal and pipeline benches in the
-clean-clone run of 87ee6ca), because each storage node has 0.33 fF to rbus
-through its own read switch's strips (`make layout`, the drawing of every
-commit since). The pedestal bench and the capture both read cells 0 to 3 while
-later cells are being written, so the spread and pattern rows include this.
-`doc/failures.rst` has the details.
+The read amplifier's load grew from 1.0 to 1.73 pF for the read noise. Block
+runs of a review (Design review of the plan, Review of the soundness work,
+case 33) found that at the 3.0 V corners its 15 ns reset then no longer clears
+a full-scale read, so each read keeps a trace of the one before. Against the
+run of commit 07d5839 the worst pattern error rose from 1.25 mV (sf_cold) to
+1.72 mV (ss_cold), the worst INL from 0.095% (sf_cold) to 0.126% (fs_hot), and
+model_gain at fs_hot from 0.08% to 0.23%. Every row still holds. The row of our
+own that will hold the memory, read_memory, stands in `signoff/pending`.
+
+With the full-latch level shifters, no HV gate sees more than 3.686 V with
+vdda at 3.6 V, and no junction is forward-biased by more than 0.176 V. The
+supply itself sits 9% above the kit's 3.3 V gate rating at DC, which the
+specification's supply range sets (datasheet, Overstress and mismatch). The
+fences in the drawn row (below) took the read shift from a write that lands
+during a read from 1.2 to 0.19 mV of written level a write. Over the same
+changes the pedestal spread fell from 0.67 to 0.97 mV (commit 07d5839) to 0.26
+to 0.44 mV. In the earlier run cells 0 to 3, which the pedestal bench reads
+while later cells are being written, sat 1.5 mV apart from the rest at aout.
 
 The same run, timed with `/usr/bin/time` on a clean clone with an empty HOME
-and `../shared` beside it, took 29 min 5 s of wall time and 164.6 CPU minutes
-(9820 s user, 55 s system) on 8 cores, within the 180 CPU minutes allowed.
-The last run, on commit 08112a8 (the same decks and logic, with the shared test
-harness, one render script and the pending list), gave exactly the same values
-in both configurations and took 25 min 31 s and 147.4 CPU minutes (8794 s user,
-52 s system). The
-run before it, on commit d34fbb6, did the same work with a three-level
-transistor run in the model bench and took 32 min 0 s and 182.1 CPU minutes,
-with all rows met. In the run of 07d5839 the largest shares are the 8 pedestal
-samples (about 61 CPU minutes), the pipeline at five corners and its
-crossed-pointer fault (about 49), the kickback bench at five corners (about 21)
-and the model bench at five corners and its fault (about 12). Every whole-channel run spends about 20 s in
-ngspice's dynamic gmin stepping, and the sequencer in d_cosim adds about a
-fifth to a pipeline run (445 s at tt against 320 to 420 s with pointer
-sources). Earlier timed runs of the same benches varied by up to 20% with the
-load on the host, so 180 CPU minutes is not a wide margin. No corner, sample or
-row was dropped to save time.
+and `../shared` beside it, took 26 min 10 s of wall time and 157.5 CPU minutes
+(9393 s user, 56 s system) on 8 cores, within the 170 CPU minutes allowed.
+From the times of the run folders of a first run on commit 74d32e4 (the same
+circuits and decks but the kickback shunt, 28 min 0 s and 166.8 CPU minutes),
+the largest shares are the 8 pedestal samples (56 CPU minutes), the pipeline
+at five corners (36) and its crossed-pointer fault (7), the kickback bench's
+three passes at five corners (33), the settling bench (6.5), power (4) and
+droop (3.3). The model bench and the flow are commands and not in that
+count. Another clean-clone run of commit 2579ea5, whose circuits and decks are
+those of 74d32e4, took 37 min 58 s and 216.4 CPU minutes (Design review of the
+plan, Review of the soundness work, case 37), so the same work varies by about
+a quarter from run to run, and 170 CPU minutes is not a wide
+margin. No corner, sample or row was dropped to save time.
+
+A whole-channel run spends most of its time loading its about 1,410 devices,
+1,015 of them in the 35 level shifters. A 300 ns cut of the pedestal deck at tt
+spent 89% of its time in device loads, and 24% of its timepoints were
+rejected, by the truncation-error test and not by Newton, because itl4 of 40
+changed nothing there. Every looser test moved the reads. On copies of the
+pipeline deck at tt, each run beside the unchanged deck, chgtol 1e-13 saved 41%
+of the CPU time and moved reads by up to 0.74 mV, chgtol 3e-14 saved 24% for
+0.22 mV, and trtol 20 saved 32% for 0.27 mV, so none was kept. Pointer edges
+of 0.5 ns instead of 0.2 ns in the pedestal cut saved nothing, and nodesets for
+every shifter's latch in a 5 ns cut did not spare the operating point its
+dynamic gmin stepping, about 1,200 Newton iterations in every whole-channel
+run.
 
 ## Getting started
 
@@ -188,13 +215,13 @@ shift to 0.3 mV, because three writes fall in one transfer.
 
 | Row | Limit | Before the fences | With the fences |
 |---|---|---|---|
-| coupling | 1 mV | 0.610 to 0.635 mV | {COUPLING} |
-| write_during_read | 0.3 mV | 1.207 to 1.248 mV | {WDR} |
+| coupling | 1 mV | 0.610 to 0.635 mV | 0.108 to 0.113 mV |
+| write_during_read | 0.3 mV | 1.207 to 1.248 mV | 0.192 to 0.197 mV |
 
 The figures before the fences come from `signoff sim` of the extended bench on
 the drawing of commit 610a973, and those with them from the clean-clone CI run
-of commit {CI_COMMIT}. With the shield left floating (the planted fault) the
-coupling row read {FLOAT} in that run. We have not checked how much of each
+of commit 9340674. With the shield left floating (the planted fault) the
+coupling row read 21.9 to 22.8 mV in that run. We have not checked how much of each
 storage node's 16.8 fF to vss Magic takes from under the storage gate, where the
 gate's model already holds the capacitance. At most about 10 fF would be
 counted twice, which would raise the read gain by under 2% in every cell alike.
@@ -245,8 +272,9 @@ These come from `signoff sim signoff/weirpipe.toml flow --corner tt` on
 commit a07eb00, and doc/sequencer.png is `make flow-plot` of that run. The
 block is 190.5 x 190.5 um with 95 flip-flops, 27 clock buffers and 97 repair
 buffers, and the core is 42% full. Under /usr/bin/time the bench took 3 min
-26 s of wall time and 4.6 CPU minutes. The flow bench in `make test` of commit
-07d5839 printed the same worst setup slack, hold slack and violation count.
+26 s of wall time and 4.6 CPU minutes. The flow bench in `make test` of commits
+07d5839 and 9340674 printed the same worst setup slack, hold slack and
+violation count.
 Both corners see the same OpenRCX parasitics, since the platform has one set
 of extraction rules.
 
@@ -465,18 +493,20 @@ into cells 0 and 1 and read at 10 MHz) and compares the two read gains.
 
 | Corner | Model read gain (V/V) | Transistors (V/V) | gain_error_pct | Cf (fF) | Seconds |
 |---|---|---|---|---|---|
-| tt | 0.83764 | 0.83745 | 0.0226 | 652.3 | 117 |
-| ss_cold | 0.75008 | 0.74951 | 0.0758 | 717.0 | 118 |
-| ff_hot | 0.94689 | 0.94675 | 0.0146 | 587.5 | 120 |
-| sf_cold | 0.83358 | 0.83345 | 0.0159 | 652.1 | 125 |
-| fs_hot | 0.84270 | 0.84201 | 0.0818 | 652.4 | 112 |
+| tt | 0.83774 | 0.83781 | 0.0092 | 652.3 | 99 |
+| ss_cold | 0.74975 | 0.75090 | 0.1527 | 717.5 | 93 |
+| ff_hot | 0.94699 | 0.94678 | 0.0223 | 587.5 | 92 |
+| sf_cold | 0.83370 | 0.83364 | 0.0073 | 652.2 | 96 |
+| fs_hot | 0.84222 | 0.84414 | 0.2271 | 652.9 | 92 |
 
-These come from the model bench in `make test` of commit 07d5839 on a clean
+These come from the model bench in `make test` of commit 9340674 on a clean
 clone, on the extracted row. The seconds are the wall time of each run, one
 thread each with seven other simulations beside it, and the whole-channel
-transient takes most of them. With three levels and a 380 ns transient, the
-run of commit d34fbb6 gave the same model gains, gain errors of 0.0162 to
-0.0477% and 160 to 179 s.
+transient takes most of them. The transistors' read gain now lies above the
+model's by 0.15% at ss_cold and 0.23% at fs_hot, against 0.08% at most in the
+run of commit 07d5839. These are the two 3.0 V corners, where the heavier read
+load leaves a trace of each read in the next, which the model does not carry.
+The row read_memory, still pending, will measure that trace.
 
 ### The read-gain window
 
@@ -508,10 +538,10 @@ parameters of one corner.
 
 The datasheet (Long records from the model) gives the INL of every corner and
 the pedestal and droop of every cell from these targets, run in the clean clone
-of commit 07d5839 after its `make test`. The same records on commit 1c39d0d
-gave the same figures. The model's INL (0.013 to 0.041%) is lower than the
-pipeline bench's on transistors, because the model leaves out the write-bus
-coupling onto reads and the switch lines' kickback. Its droop comes from a hold
+of commit 9340674 after its `make test`. The model's INL (0.011 to 0.044%) is
+lower than the pipeline bench's on transistors, because the model leaves out
+the write-bus coupling onto reads, the switch lines' kickback and the trace of
+the previous read. Its droop comes from a hold
 run with no switch line moving and is far below the droop bench's, so the
 droop row stays with the transistors.
 
