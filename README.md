@@ -120,13 +120,14 @@ margin. No corner, sample or row was dropped to save time.
 
 A whole-channel run spends most of its time loading its about 1,410 devices,
 1,015 of them in the 35 level shifters. A 300 ns cut of the pedestal deck at tt
-spent 89% of its time in device loads, and 24% of its timepoints were
-rejected, by the truncation-error test and not by Newton, because itl4 of 40
-changed nothing there. Every looser test moved the reads. On copies of the
-pipeline deck at tt, each run beside the unchanged deck, chgtol 1e-13 saved 41%
+(commit 2579ea5, `signoff sim` deck run by hand with `rusage all`) spent 89% of
+its time in device loads, and 24% of its timepoints were rejected, by the
+truncation-error test and not by Newton, because itl4 of 40 changed nothing
+there. Every looser test moved the reads. On copies of the pipeline deck of the
+same commit at tt, each run beside the unchanged deck, chgtol 1e-13 saved 41%
 of the CPU time and moved reads by up to 0.74 mV, chgtol 3e-14 saved 24% for
-0.22 mV, and trtol 20 saved 32% for 0.27 mV, so none was kept. Pointer edges
-of 0.5 ns instead of 0.2 ns in the pedestal cut saved nothing, and nodesets for
+0.22 mV, and trtol 20 saved 32% for 0.27 mV, so none was kept. Pointer edges of
+0.5 ns instead of 0.2 ns in the pedestal cut saved nothing, and nodesets for
 every shifter's latch in a 5 ns cut did not spare the operating point its
 dynamic gmin stepping, about 1,200 Newton iterations in every whole-channel
 run.
