@@ -106,6 +106,9 @@ while later cells are being written, sat 1.5 mV apart from the rest at aout.
 The same run, timed with `/usr/bin/time` on a clean clone with an empty HOME
 and `../shared` beside it, took 26 min 10 s of wall time and 157.5 CPU minutes
 (9393 s user, 56 s system) on 8 cores, within the 170 CPU minutes allowed.
+A second clean-clone run on commit 93e5f71, which changes only the README and
+the datasheet, printed the same value in every row and took 25 min 35 s and
+151.1 CPU minutes (9017 s user, 51 s system).
 From the times of the run folders of a first run on commit 74d32e4 (the same
 circuits and decks but the kickback shunt, 28 min 0 s and 166.8 CPU minutes),
 the largest shares are the 8 pedestal samples (56 CPU minutes), the pipeline
