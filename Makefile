@@ -7,7 +7,7 @@ PYTHON ?= python3
 KIT_PYTHON = @test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE is not set: point it at the kit's Python, which has the klayout module"; exit 1; }
 
 .PHONY: setup pipeline test unit signoff sim sizing layout cosim plots crossings crossing-runs logic logic-reset \
-        tester-cases model-bench model-linearity model-pedestal-map model-plot flow flow-plot datasheet clean FORCE
+        tester-cases read-memory-corners model-bench model-linearity model-pedestal-map model-plot flow flow-plot datasheet clean FORCE
 
 setup:
 	$(KIT_PYTHON)
@@ -56,6 +56,13 @@ $(CROSSING_LOGS): build/crossings/%.log: FORCE
 	  grep -h -e '^row ' -e 'SIGNOFF' $@ | sed 's|^|$*: |'; exit $$status
 
 FORCE:
+
+# the read memory at the two corners that CI leaves out, one run folder each
+read-memory-corners: layout
+	@mkdir -p build; status=0; for corner in ff_hot sf_cold; do \
+	  signoff sim signoff/weirpipe.toml read_memory --corner $$corner -j 1 --out build/read-memory-$$corner \
+	    > build/read-memory-$$corner.log 2>&1 || status=1; \
+	  grep -h -e '^row ' build/read-memory-$$corner.log || status=1; done; exit $$status
 
 # the sequencer as the pipeline deck's d_cosim loads it
 cosim: build/rtl/sequencer_cosim.vvp

@@ -75,7 +75,31 @@ def kickback(text):
     return figures
 
 
-BENCHES = {"pipeline": pipeline, "pedestal": pedestal, "droop": droop, "kickback": kickback}
+def read_memory(text):
+    """Shift of a baseline read after a full-scale read, in mV of written level per volt of that read.
+
+    Rows hold the read's number, its cell, the cell's written level, the output in V and the output
+    in uV from the second read: a baseline read, a baseline read after it, a full-scale read and a
+    baseline read after that.
+    """
+    rows = tagged_rows(text, "sample", 5)
+    expect(rows, 4, "read_memory")
+    if [row[0] for row in rows] != [1, 2, 3, 4] or rows[1][1] != rows[3][1] or rows[1][4] != 0:
+        raise MeasureError("read_memory: reads out of order, or the baseline reads from two cells")
+    _, after_baseline, full, after_full = rows
+    if after_baseline[2] != after_full[2] or full[2] <= after_baseline[2]:
+        raise MeasureError("read_memory: the full-scale level is not above the baseline level")
+    if abs((full[3] - after_baseline[3]) * 1e6 - full[4]) > 20:
+        raise MeasureError("read_memory: the two columns of the full-scale read disagree")
+    step = full[2] - after_baseline[2]
+    gain = -full[4] / 1e6 / step
+    if gain <= 0:
+        raise MeasureError("read_memory: a full-scale read does not move the output down")
+    shift = after_full[4] / 1e6 / gain
+    return {"memory_mv_per_v": 1000 * abs(shift) / step, "shift_uv": after_full[4], "gain": gain}
+
+BENCHES = {"pipeline": pipeline, "pedestal": pedestal, "droop": droop, "kickback": kickback,
+           "read_memory": read_memory}
 
 
 def main(argv):

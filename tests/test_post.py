@@ -229,3 +229,47 @@ class Command(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+def memory_log(shift_uv=0.0, gain=0.8, reads=None):
+    """Four reads as the read_memory deck prints them, the last one shift_uv off the second."""
+    baseline = 2.4
+    outputs = reads or [baseline + 0.02, baseline, baseline - gain * 1.0, baseline + shift_uv * 1e-6]
+    lines = ["read, cell, level, output in V and in uV from the second read"]
+    for number, (cell, level, value) in enumerate(zip([1, 1, 0, 1], [1.6, 1.6, 2.6, 1.6], outputs), start=1):
+        lines.append(f"sample {number} {cell} {level} {value:.6g} {1e6 * (value - outputs[1]):.6g}")
+    return "\n".join(lines) + "\n"
+
+
+class ReadMemory(unittest.TestCase):
+    def test_no_memory(self):
+        figures = post.read_memory(memory_log())
+        self.assertLess(figures["memory_mv_per_v"], 1e-6)
+        self.assertAlmostEqual(figures["gain"], 0.8, delta=1e-4)
+
+    def test_80_uv_at_out_is_the_limit(self):
+        # 80 uV at out over a gain of 0.8 is 0.1 mV of written level after a 1 V read
+        figures = post.read_memory(memory_log(shift_uv=80))
+        self.assertAlmostEqual(figures["memory_mv_per_v"], 0.1, delta=0.001)
+        self.assertAlmostEqual(figures["shift_uv"], 80, delta=0.01)
+
+    def test_either_sign_and_gain(self):
+        low = post.read_memory(memory_log(shift_uv=-40, gain=0.4))
+        self.assertAlmostEqual(low["memory_mv_per_v"], 0.1, delta=0.001)
+        self.assertAlmostEqual(low["shift_uv"], -40, delta=0.01)
+
+    def test_first_read_is_not_the_reference(self):
+        # the first read follows the circuit start, so a shift there must not count
+        reads = [2.5, 2.4, 1.6, 2.4]
+        self.assertLess(post.read_memory(memory_log(reads=reads))["memory_mv_per_v"], 1e-6)
+
+    def test_read_that_rises(self):
+        with self.assertRaises(MeasureError):
+            post.read_memory(memory_log(gain=-0.8))
+
+    def test_missing_and_garbled(self):
+        text = memory_log(shift_uv=10)
+        for broken in ("", "\n".join(text.splitlines()[:-1]), text.replace("sample 3 0", "sample 3 x"),
+                       text.replace("sample 4 1", "sample 4 0"), text.replace("sample 2 1 1.6", "sample 3 1 1.6")):
+            with self.assertRaises(MeasureError):
+                post.read_memory(broken)
