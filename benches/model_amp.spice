@@ -4,16 +4,18 @@
 .param cycle=100n first=50n
 Vdda vdda 0 {vdd}
 Iref vdda vbn 10u
-Xbias vbn vbnc vbp vbpc vdda 0 bias
+Xbias vbn vbnc vbp vbpc vbpf vdda 0 bias
 
 Vreference reference 0 1.6
 Rreference reference vref 500
 Vrst rst_source 0 pulse({vdd} 0 {first+15n} 0.2n 0.2n 84.8n {cycle})
 Rrst rst_source rst 200
+Vrstb rstb_source 0 pulse(0 {vdd} {first+16n} 0.2n 0.2n 83.8n {cycle})
+Rrstb rstb_source rstb 200
 Vpre pre_source 0 pulse({vdd} 0 {first+10n} 0.2n 0.2n 89.8n {cycle})
 Rpre pre_source presw 200
-Xamp rbus rbus vref rst aout vbn vbnc vbp vbpc vdda 0 charge_amp
-Xfollower aout out vbp vbpc vdda 0 source_follower
+Xamp rbus rbus vref rst rstb aout vbn vbnc vbp vbpc vdda 0 charge_amp
+Xfollower aout out vbpf vbpc vdda 0 source_follower
 Cout out 0 2p
 
 * the row, every switch open

@@ -3,7 +3,7 @@
 * start at 40, 80 and 120 ns with a 1 ns edge, as vin moves at the start of a write slot.
 Vdda vdda 0 {vdd}
 Iref vdda vbn 10u
-Xbias vbn vbnc vbp vbpc vdda 0 bias
+Xbias vbn vbnc vbp vbpc vbpf vdda 0 bias
 
 Vsource source 0 pwl(0 2.1 40n 2.1 41n 2.6 80n 2.6 81n 1.6 120n 1.6 121n 2.6)
 Rsource source vin 1k

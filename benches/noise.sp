@@ -5,7 +5,7 @@ weirpipe read noise: .noise of the write, reset and transfer phases, referred to
 
 Vdda vdda 0 {vdd}
 Iref vdda vbn 10u
-Xbias vbn vbnc vbp vbpc vdda 0 bias
+Xbias vbn vbnc vbp vbpc vbpf vdda 0 bias
 
 * write path
 * Rvin and Rvref are the bench's source impedances, not the IP's. They are silent in the
@@ -37,8 +37,9 @@ Xrow wbus rbus vref 0
 Vref vref_source 0 1.6 ac 0
 Rvref vref_source vref 500 noisy={fixture_noise}
 Vrst rst 0 {reset*vdd}
-Xamp rbus rbus vref rst aout vbn vbnc vbp vbpc vdda 0 charge_amp
-Xfollower aout out vbp vbpc vdda 0 source_follower
+Vrstb rstb 0 {(1-reset)*vdd}
+Xamp rbus rbus vref rst rstb aout vbn vbnc vbp vbpc vdda 0 charge_amp
+Xfollower aout out vbpf vbpc vdda 0 source_follower
 Cout out 0 2p
 
 * bench-only DC path for the read bus, kept out of the noise

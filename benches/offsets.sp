@@ -3,7 +3,7 @@ weirpipe offsets: write driver and read amplifier input offsets at their operati
 * supply and bias
 Vdda vdda 0 {vdd}
 Iref vdda vbn 10u
-Xbias vbn vbnc vbp vbpc vdda 0 bias
+Xbias vbn vbnc vbp vbpc vbpf vdda 0 bias
 
 * write driver in unity gain on wbus, vin at mid range through the mux
 Vsource source 0 2.1
@@ -18,8 +18,9 @@ Xdriver vmux wbus wbus vbn vdda 0 write_driver
 Vreference reference 0 1.6
 Rreference reference vref 500
 Vreset rst 0 {vdd}
-Xamp rbus rbus vref rst aout vbn vbnc vbp vbpc vdda 0 charge_amp
-Xfollower aout out vbp vbpc vdda 0 source_follower
+Vresetb rstb 0 0
+Xamp rbus rbus vref rst rstb aout vbn vbnc vbp vbpc vdda 0 charge_amp
+Xfollower aout out vbpf vbpc vdda 0 source_follower
 Cout out 0 2p
 
 .control

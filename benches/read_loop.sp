@@ -8,11 +8,13 @@ Vdda vdda 0 {vdd}
 Vreference vref_source 0 1.6
 Rreference vref_source vref 500
 Iref vdda vbn 10u
-Xbias vbn vbnc vbp vbpc vdda 0 bias
+Xbias vbn vbnc vbp vbpc vbpf vdda 0 bias
 
 * switch lines through 200 Ohm, about a shifter output
 Vreset reset_line 0 {reset_on*vdd}
 Rreset reset_line rst 200
+Vresetb resetb_line 0 {(1-reset_on)*vdd}
+Rresetb resetb_line rstb 200
 Vread read_line 0 {read_on*vdd}
 Rread read_line rsw0 200
 Vreadb readb_line 0 {(1-read_on)*vdd}
@@ -35,7 +37,7 @@ Xrow wbus rbus vref off
 + vdda 0 cell_row
 
 * amplifier, injection between rbus and the input gate
-Xamp sense rbus vref rst aout vbn vbnc vbp vbpc vdda 0 charge_amp
+Xamp sense rbus vref rst rstb aout vbn vbnc vbp vbpc vdda 0 charge_amp
 Vinject sense rbus dc 0 ac 1
 
 * DC path for the operating point only
@@ -48,7 +50,7 @@ Rdc aout rbus 100meg
 * 1 TOhm from every node to ground gives them one and moves aout by under 0.3 mV.
 .option rshunt=1e12
 
-Xfollower aout out vbp vbpc vdda 0 source_follower
+Xfollower aout out vbpf vbpc vdda 0 source_follower
 Cload out 0 2p
 
 .control

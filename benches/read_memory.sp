@@ -12,7 +12,7 @@ Vddl vddl 0 {vddl}
 
 * bias and references as the fixture has them
 Iref vdda ibias 10u
-Xbias ibias vbnc vbp vbpc vdda 0 bias
+Xbias ibias vbnc vbp vbpc vbpf vdda 0 bias
 Vref vref_source 0 1.6
 Rvref vref_source vref 500
 
@@ -75,8 +75,8 @@ Xrow wbus rbus vref presw
 + vdda 0 cell_row
 
 * read path into the next stage
-Xamp rbus rbus vref rstsw aout ibias vbnc vbp vbpc vdda 0 charge_amp
-Xfollower aout out vbp vbpc vdda 0 source_follower
+Xamp rbus rbus vref rstsw rstswb aout ibias vbnc vbp vbpc vdda 0 charge_amp
+Xfollower aout out vbpf vbpc vdda 0 source_follower
 Cout out 0 2p
 
 * Gear at reltol 1e-4: the memory at tt lands 3.6 uV from a run at 1e-5, and 3 uV the other

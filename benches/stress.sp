@@ -4,7 +4,7 @@ weirpipe stress: terminal voltages of every device over one full-scale write and
 Vdda vdda 0 {vdd}
 Vddl vddl 0 {vddl}
 Iref vdda vbn 10u
-Xbias vbn vbnc vbp vbpc vdda 0 bias
+Xbias vbn vbnc vbp vbpc vbpf vdda 0 bias
 
 * write path, vin stepping over the full range and back
 * vtest sits at the top of the range, where the off test switches see the most.
@@ -48,8 +48,8 @@ Cwire_rstswb rstswb 0 20f
 * cell_row's precharge nMOS is not here. Its gate line and both sides match the read nMOS's.
 Vref vref_source 0 1.6
 Rvref vref_source vref 500
-Xamp rbus rbus vref rstsw aout vbn vbnc vbp vbpc vdda 0 charge_amp
-Xfollower aout out vbp vbpc vdda 0 source_follower
+Xamp rbus rbus vref rstsw rstswb aout vbn vbnc vbp vbpc vdda 0 charge_amp
+Xfollower aout out vbpf vbpc vdda 0 source_follower
 Cout out 0 2p
 
 * the same three shifters on 0.5 ns edges
@@ -69,7 +69,7 @@ Xshift_reset_ramp reset_ramp rstsw_ramp rstswb_ramp vddl vdda 0 level_shifter
 * their line loads: eight channels' cells, a second amplifier's reset switch and the wires
 Xcells_ramp other_wbus other_rbus wsw_ramp wswb_ramp rsw_ramp rswb_ramp vdda 0 storage_cell m=8
 Cwire_cells_ramp_sn xcells_ramp.sn 0 24f
-Xamp_ramp rbus_ramp rbus_ramp vref rstsw_ramp aout_ramp vbn vbnc vbp vbpc vdda 0 charge_amp
+Xamp_ramp rbus_ramp rbus_ramp vref rstsw_ramp rstswb_ramp aout_ramp vbn vbnc vbp vbpc vdda 0 charge_amp
 Cwire_wsw_ramp wsw_ramp 0 50f
 Cwire_wswb_ramp wswb_ramp 0 50f
 Cwire_rsw_ramp rsw_ramp 0 50f

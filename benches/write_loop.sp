@@ -3,7 +3,7 @@ write driver loop gain, with cell 0 on wbus and with wbus alone
 * supply and bias
 Vdda vdda 0 {vdd}
 Iref vdda vbn 10u
-Xbias vbn vbnc vbp vbpc vdda 0 bias
+Xbias vbn vbnc vbp vbpc vbpf vdda 0 bias
 
 * vin at mid range through the mux, test input deselected
 Vsource source 0 2.1

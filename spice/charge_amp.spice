@@ -1,5 +1,5 @@
 * read charge amplifier
-.subckt charge_amp sense rbus vref rst aout vbn vbnc vbp vbpc vdda vss
+.subckt charge_amp sense rbus vref rst rstb aout vbn vbnc vbp vbpc vdda vss
 
 * tail, 12 units (120 uA), no cascode: only 0.6 V is left above it at ss_cold
 XMtail tail vbp vdda vdda sg13_hv_pmos w=20u l=2u m=12
@@ -34,16 +34,23 @@ XMtop_right top_right mirror vdda vdda sg13_hv_pmos w=50u l=0.6u ng=10
 XMcascode_top_left mirror vbpc top_left vdda sg13_hv_pmos w=60u l=0.5u ng=10
 XMcascode_top_right aout vbpc top_right vdda sg13_hv_pmos w=60u l=0.5u ng=10
 
-* Output load, 1.7 pF. It sets the read's noise bandwidth, and 1.0 pF left 26 uV more read
-* noise at tt. A heavier load slows the reset, which then leaves part of each read on Cf for
-* the next: at fs_hot the INL went from 0.034% (1.0 pF) to 0.13% here and 0.26% at 2.0 pF.
-XCload aout vss cap_cmim w=34u l=34u
+* output load, 1.73 pF in the transfer and 1.0 pF in reset
+* The whole load sets the transfer's noise bandwidth (1.0 pF left 26 uV more read noise at tt),
+* but at 3.0 V it slowed the 15 ns reset enough that each read kept part of the one before.
+* The 1.0 pF that stays in reset holds 60 degrees there. The other 0.73 pF is switched in once
+* reset opens, with its plate held at vref through reset, so it adds no step at aout.
+XCload aout vss cap_cmim w=26u l=26u
+XCtransfer transfer_load vss cap_cmim w=22u l=22u
+* 20 um: 0.3 kOhm at aout = 1.7 V and 3.0 V, so the switched load's zero sits near 0.8 GHz
+XMload aout rstb transfer_load vss sg13_hv_nmos w=20u l=0.45u ng=2
+XMload_clear transfer_load rst vref vss sg13_hv_nmos w=4u l=0.45u
 
 * feedback capacitor, 0.65 pF for a read gain near 0.8
 XCf rbus aout cap_cmim w=20.8u l=20.8u
 
 * reset switch
-* An nMOS alone clears Cf to within 0.02 mV in the 15 ns reset at every corner, ss_cold
-* included, so it has no pMOS half.
+* nMOS only. With 1.0 pF in reset, a read keeps at most 0.06 mV of written level per volt of
+* a full-scale read before it (read_memory, five corners). On the whole 1.73 pF the reset was
+* slew-limited, and a pMOS half still left 1.2 mV per volt at fs_hot.
 XMreset rbus rst aout vss sg13_hv_nmos w=10u l=0.6u
 .ends charge_amp

@@ -9,7 +9,7 @@
 + rswb0 rswb1 rswb2 rswb3 rswb4 rswb5 rswb6 rswb7 rswb8 rswb9 rswb10 rswb11 rswb12 rswb13 rswb14 rswb15
 
 * bias; the ibias pin is the nMOS reference line
-Xbias ibias vbnc vbp vbpc vdda vss bias
+Xbias ibias vbnc vbp vbpc vbpf vdda vss bias
 
 * pointers and controls onto the analog supply
 * The supplies lead the port list. ngspice mistakes a node named like a corner
@@ -37,6 +37,6 @@ Xrow wbus rbus vref presw
 + vdda vss cell_row
 
 * read path
-Xamp rbus rbus vref rstsw aout ibias vbnc vbp vbpc vdda vss charge_amp
-Xfollower aout out vbp vbpc vdda vss source_follower
+Xamp rbus rbus vref rstsw rstswb aout ibias vbnc vbp vbpc vdda vss charge_amp
+Xfollower aout out vbpf vbpc vdda vss source_follower
 .ends weirpipe
