@@ -94,3 +94,49 @@ def sigma(values):
     values = _numbers(values)
     mean = sum(values) / len(values)
     return math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1))
+
+
+def table(text):
+    """Columns of a table whose first line names them, as ngspice's wrdata writes it with wr_vecnames."""
+    lines = [line.split() for line in text.splitlines() if line.strip()]
+    if len(lines) < 3:
+        raise MeasureError("table: a header and two rows or more are needed")
+    names = lines[0]
+    if len(set(names)) != len(names):
+        raise MeasureError(f"table: repeated column in {names}")
+    columns = {name: [] for name in names}
+    for words in lines[1:]:
+        if len(words) != len(names):
+            raise MeasureError(f"table: garbled row {' '.join(words)!r}")
+        for name, word in zip(names, words):
+            columns[name].append(word)
+    return {name: _numbers(values, name=name) for name, values in columns.items()}
+
+
+def value_at(x, y, at):
+    """y linearly interpolated at x = at, for x rising."""
+    x, y = _pairs(x, y)
+    if any(b < a for a, b in zip(x, x[1:])):
+        raise MeasureError("x goes back")
+    if not x[0] <= at <= x[-1]:
+        raise MeasureError(f"{at:g} lies outside {x[0]:g} to {x[-1]:g}")
+    for index in range(1, len(x)):
+        if x[index] >= at:
+            left, right = x[index - 1], x[index]
+            if right == left:
+                return y[index]
+            return y[index - 1] + (y[index] - y[index - 1]) * (at - left) / (right - left)
+
+
+def falling_start(x, y, fraction=0.99):
+    """First x where y, having reached its peak, falls through fraction of that peak."""
+    x, y = _pairs(x, y)
+    level = fraction * max(y)
+    if max(y) <= 0:
+        raise MeasureError("the control never rises above zero")
+    high = next(index for index, value in enumerate(y) if value >= level)
+    for index in range(high + 1, len(y)):
+        if y[index] < level:
+            step = (level - y[index - 1]) / (y[index] - y[index - 1])
+            return x[index - 1] + step * (x[index] - x[index - 1])
+    raise MeasureError("the control never falls")

@@ -1,7 +1,8 @@
 import math
 import unittest
 
-from measure import MeasureError, integrate, inl_percent, line_fit, sigma, two_point_error
+from measure import (MeasureError, falling_start, integrate, inl_percent, line_fit, sigma, table,
+                     two_point_error, value_at)
 
 
 class LineFit(unittest.TestCase):
@@ -75,6 +76,26 @@ class Sigma(unittest.TestCase):
         self.assertAlmostEqual(sigma([2, 4, 6, 8]), 2 * sigma([1, 2, 3, 4]))
 
 
+class Waveforms(unittest.TestCase):
+    def test_table(self):
+        columns = table(" time  v(a) \n 0 1.5\n 1e-9 -2e-3\n")
+        self.assertEqual(columns, {"time": [0.0, 1e-9], "v(a)": [1.5, -0.002]})
+
+    def test_value_between_samples(self):
+        self.assertAlmostEqual(value_at([0, 1, 3], [0, 2, 6], 2.5), 5)
+        self.assertAlmostEqual(value_at([0, 1, 3], [0, 2, 6], 0), 0)
+
+    def test_falling_start(self):
+        # rises to 2 by t = 1, holds, falls to 0 from t = 4 to t = 5: 99% of 2 is passed at 4.01
+        x, y = [0, 1, 4, 5, 6], [0, 2, 2, 0, 0]
+        self.assertAlmostEqual(falling_start(x, y), 4.01)
+        self.assertAlmostEqual(falling_start(x, y, 0.5), 4.5)
+
+    def test_rising_edge_is_not_a_fall(self):
+        with self.assertRaises(MeasureError):
+            falling_start([0, 1, 2], [0, 1, 2])
+
+
 class BadInput(unittest.TestCase):
     def test_garbled(self):
         for call in (lambda: inl_percent([0, 1, "x"], [0, 1, 2]),
@@ -83,7 +104,13 @@ class BadInput(unittest.TestCase):
                      lambda: line_fit([1, 1, 1], [0, 1, 2]),
                      lambda: inl_percent([0, 1, 2], [3, 3, 3]),
                      lambda: sigma([1]),
-                     lambda: sigma(None)):
+                     lambda: sigma(None),
+                     lambda: table("time v(a)\n0 1\n"),
+                     lambda: table("time v(a)\n0 1\n1 x\n"),
+                     lambda: table("time v(a)\n0 1\n1\n"),
+                     lambda: value_at([0, 1], [0, 1], 2),
+                     lambda: value_at([1, 0], [0, 1], 0.5),
+                     lambda: falling_start([0, 1, 2], [0, 0, 0])):
             with self.assertRaises(MeasureError):
                 call()
 
