@@ -1,7 +1,7 @@
 weirpipe read noise: .noise of the write, reset and transfer phases, referred to the written level
 
 * which phase the switches are set for, and whether the bench's source resistors make noise
-.param write=1 reset=0 transfer=0 fixture_noise=0
+.param write=1 reset=0 transfer=0 fixture_noise=0 error_current=0
 
 Vdda vdda 0 {vdd}
 Iref vdda vbn 10u
@@ -20,10 +20,15 @@ Xdriver vmux wbus wbus vbn vdda 0 write_driver
 * that a read transfers exactly as a change of the written level does.
 Vcell cell_ground 0 0 ac 1
 Xcell wbus rbus wsw wswb rsw rswb vdda cell_ground storage_cell
-Vwsw wsw 0 {write*vdd}
-Vwswb wswb 0 {(1-write)*vdd}
-Vrsw rsw 0 {transfer*vdd}
-Vrswb rswb 0 {(1-transfer)*vdd}
+
+* switch controls
+* The .noise runs take each control's dc value from the phase parameters. The weight
+* transient starts from those values with write=1 reset=1, then follows the pwl: write
+* opens at 10 ns, reset at 30 ns, and the transfer runs from 40 to 120 ns.
+Vwsw wsw 0 dc {write*vdd} pwl(0 {vdd} 10n {vdd} 11n 0)
+Vwswb wswb 0 dc {(1-write)*vdd} pwl(0 0 12n 0 13n {vdd})
+Vrsw rsw 0 dc {transfer*vdd} pwl(0 0 40n 0 41n {vdd} 120n {vdd} 121n 0)
+Vrswb rswb 0 dc {(1-transfer)*vdd} pwl(0 {vdd} 40n {vdd} 41n 0 122n 0 123n {vdd})
 
 * the row's own cells load both buses with every switch open
 Xrow wbus rbus vref 0
@@ -36,7 +41,7 @@ Xrow wbus rbus vref 0
 * read path
 Vref vref_source 0 1.6 ac 0
 Rvref vref_source vref 500 noisy={fixture_noise}
-Vrst rst 0 {reset*vdd}
+Vrst rst 0 dc {reset*vdd} pwl(0 {vdd} 30n {vdd} 31n 0)
 Xamp rbus rbus vref rst aout vbn vbnc vbp vbpc vdda 0 charge_amp
 Xfollower aout out vbp vbpc vdda 0 source_follower
 Cout out 0 2p
@@ -45,12 +50,21 @@ Cout out 0 2p
 Rdc aout rbus 100MEG noisy=0
 
 * What reset leaves behind
-* When reset opens, rbus holds vref + a and Cf holds c. The transfer then puts C_rbus a
-* onto Cf, so aout ends c - (C_rbus/Cf) a away from a clean reset. The follower's noise
-* in reset is never stored. Ereset_cf gives c, Ereset_bus subtracts (C_rbus/Cf) a once
-* the control section has measured the ratio. Both are noiseless and load nothing.
+* When reset opens, rbus holds vref + a and Cf holds c. The transfer then puts the charge
+* behind a onto Cf, so aout ends c - w a away from a clean reset. The follower's noise in
+* reset is never stored. .noise gives c, a and c - a, and the post script forms c - w a
+* from them with the weight w of the transient below. Both sources are noiseless and load
+* nothing.
 Ereset_cf reset_cf 0 aout rbus 1
-Ereset_bus reset_stored reset_cf rbus vref 0
+Ereset_difference reset_difference reset_cf rbus vref -1
+
+* error on rbus for the reset weight
+* A current into aout makes the loop in reset hold rbus off vref by I/Gm, with the input
+* pair unbalanced and its tail halfway, as the amplifier's noise leaves it. A source in
+* series with the sense gate would balance the pair instead, so its gate capacitance
+* would carry nothing. The current stays on as reset opens and ramps off before the
+* transfer. In the .noise runs it is 0.
+Ierror 0 aout dc {error_current} pwl(0 {error_current} 35n {error_current} 37n 0)
 
 .control
 set num_threads=1
@@ -73,9 +87,11 @@ let ratio = abs(v(aout)) - 1 - $cell_aout
 set bus_ratio = $&ratio
 echo "read_gain = $read_gain"
 echo "rbus_to_cf = $bus_ratio"
+echo "cell_aout $cell_aout"
 
 * each phase with the bench's resistors silent, then noisy
-* A charge left at aout is referred to the written level through Cs/Cf.
+* Lines 'noise' hold the fixture setting, then in V rms the write part at the storage
+* node, c, a and c - a at aout, and the transfer part referred to the written level.
 foreach fixture 0 1
   alterparam fixture_noise = $fixture
 
@@ -90,10 +106,15 @@ foreach fixture 0 1
   alterparam write=0
   alterparam reset=1
   reset
-  alter @ereset_bus[gain] = -$bus_ratio
-  noise v(reset_stored) Vcell dec 20 1k 10G
-  let part = onoise_total / $cell_aout
-  set reset_$fixture = $&part
+  noise v(aout, rbus) Vcell dec 20 1k 10G
+  let part = onoise_total
+  set cf_$fixture = $&part
+  noise v(rbus, vref) Vcell dec 20 1k 10G
+  let part = onoise_total
+  set bus_$fixture = $&part
+  noise v(reset_difference) Vcell dec 20 1k 10G
+  let part = onoise_total
+  set difference_$fixture = $&part
 
   alterparam reset=0
   alterparam transfer=1
@@ -102,17 +123,32 @@ foreach fixture 0 1
   let part = onoise_total / $read_gain
   set transfer_$fixture = $&part
 end
+echo "noise 0 $write_0 $cf_0 $bus_0 $difference_0 $transfer_0"
+echo "noise 1 $write_1 $cf_1 $bus_1 $difference_1 $transfer_1"
 
 let write_part = 1e6 * $write_0
-let reset_part = 1e6 * $reset_0
 let transfer_part = 1e6 * $transfer_0
-let total = sqrt(write_part^2 + reset_part^2 + transfer_part^2)
-let with_fixture = 1e6 * sqrt($write_1^2 + $reset_1^2 + $transfer_1^2)
-let fixture_part = sqrt(with_fixture^2 - total^2)
 echo "write_uv = $&write_part"
-echo "reset_uv = $&reset_part"
 echo "transfer_uv = $&transfer_part"
-echo "fixture_uv = $&fixture_part"
-echo "read_noise_uv = $&total"
+
+* reset weight
+* Two transients with opposite errors, from reset with the cell written at 2.1 V. The
+* post script reads rbus - vref where reset starts to open and aout where the read switch
+* starts to open. The tolerances hold the weight to 0.1%.
+option reltol=1e-5 vntol=1e-8 abstol=1e-13 chgtol=1e-17
+set wr_singlescale
+set wr_vecnames
+alterparam write=1
+alterparam reset=1
+alterparam transfer=0
+foreach sign 1 -1
+  let current = $sign * 5e-6
+  alterparam error_current = $&current
+  reset
+  tran 10p 123n 0 20p
+  let error = v(rbus) - v(vref)
+  set table = reset_weight_{$sign}.txt
+  wrdata $table v(rst) v(rsw) v(aout) error
+end
 .endc
 .end

@@ -1,12 +1,14 @@
 #!/usr/bin/env python3
-"""Figures of the channel benches from the samples that each deck echoes into run.log."""
+"""Figures of the channel benches from the samples that each deck echoes into run.log or writes beside it."""
 
+import math
 import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from measure import MeasureError, inl_percent, line_fit, sigma, tagged_rows, two_point_error  # noqa: E402
+from measure import (MeasureError, falling_start, inl_percent, line_fit, sigma, table,  # noqa: E402
+                     tagged_rows, two_point_error, value_at)
 
 
 def expect(rows, count, what):
@@ -75,15 +77,86 @@ def kickback(text):
     return figures
 
 
+def reset_weight(plus, minus):
+    """aout's final change per volt that reset leaves on rbus against vref, with its sign turned.
+
+    Each run is a table of the noise deck's transient with an error of its own sign. The error
+    is read where reset starts to open and aout where the read switch starts to open.
+    """
+    samples = []
+    for run in (plus, minus):
+        missing = {"time", "v(rst)", "v(rsw)", "v(aout)", "error"} - set(run)
+        if missing:
+            raise MeasureError(f"reset weight: no column {', '.join(sorted(missing))}")
+        opens = falling_start(run["time"], run["v(rst)"])
+        ends = falling_start(run["time"], run["v(rsw)"])
+        if ends <= opens:
+            raise MeasureError("reset weight: the read switch opens before reset")
+        samples.append((value_at(run["time"], run["error"], opens),
+                        value_at(run["time"], run["v(aout)"], ends)))
+    (error_plus, aout_plus), (error_minus, aout_minus) = samples
+    if error_plus == error_minus:
+        raise MeasureError("reset weight: both runs leave the same error on rbus")
+    weight = (aout_minus - aout_plus) / (error_plus - error_minus)
+    if weight <= 0:
+        raise MeasureError(f"reset weight: {weight:g}, so the transfer did not move the error onto Cf")
+    return weight
+
+
+def stored_noise(cf, bus, difference, weight):
+    """Rms of c - w a from the rms of c, of a and of c - a."""
+    slack = 1e-5 * (cf + bus)
+    if not abs(cf - bus) - slack <= difference <= cf + bus + slack:
+        raise MeasureError(f"reset noise: c - a of {difference:g} V cannot come from c {cf:g} and a {bus:g} V")
+    variance = (1 - weight) * cf ** 2 + weight * (weight - 1) * bus ** 2 + weight * difference ** 2
+    return math.sqrt(max(variance, 0.0))
+
+
+def noise(text, plus, minus):
+    """Read noise with the reset sample weighed by the transient, and the bench resistors' share.
+
+    Each 'noise' line holds the fixture setting, the write part, c, a, c - a and the transfer
+    part in V rms. c, a and c - a are at aout and are referred to the written level by cell_aout.
+    """
+    gains = tagged_rows(text, "cell_aout", 1)
+    expect(gains, 1, "cell_aout")
+    cell_aout = gains[0][0]
+    if cell_aout <= 0:
+        raise MeasureError(f"noise: cell_aout {cell_aout:g}")
+    rows = tagged_rows(text, "noise", 6)
+    expect(rows, 2, "noise")
+    if [row[0] for row in rows] != [0, 1]:
+        raise MeasureError("noise: the rows are not fixture settings 0 and 1")
+    weight = reset_weight(plus, minus)
+    resets, totals = [], []
+    for _, write, cf, bus, difference, transfer in rows:
+        resets.append(stored_noise(cf, bus, difference, weight) / cell_aout)
+        totals.append(math.sqrt(write ** 2 + resets[-1] ** 2 + transfer ** 2))
+    if totals[1] < totals[0]:
+        raise MeasureError("noise: the bench's resistors lowered the noise")
+    return {"reset_weight": weight, "reset_uv": 1e6 * resets[0],
+            "fixture_uv": 1e6 * math.sqrt(totals[1] ** 2 - totals[0] ** 2),
+            "read_noise_uv": 1e6 * totals[0]}
+
+
+def noise_run(folder):
+    tables = [table((folder / f"reset_weight_{sign}.txt").read_text()) for sign in ("1", "-1")]
+    return noise((folder / "run.log").read_text(), *tables)
+
+
 BENCHES = {"pipeline": pipeline, "pedestal": pedestal, "droop": droop, "kickback": kickback}
+RUNS = {"noise": noise_run}
 
 
 def main(argv):
-    if len(argv) != 2 or argv[1] not in BENCHES:
-        sys.exit(f"usage: post.py {'|'.join(BENCHES)}")
-    log = Path(os.environ.get("SIGNOFF_DIR", "."), "run.log")
+    if len(argv) != 2 or argv[1] not in {**BENCHES, **RUNS}:
+        sys.exit(f"usage: post.py {'|'.join({**BENCHES, **RUNS})}")
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        figures = BENCHES[argv[1]](log.read_text())
+        if argv[1] in RUNS:
+            figures = RUNS[argv[1]](folder)
+        else:
+            figures = BENCHES[argv[1]]((folder / "run.log").read_text())
     except (OSError, MeasureError) as error:
         sys.exit(f"post {argv[1]}: {error}")
     for name, value in figures.items():

@@ -1,8 +1,9 @@
+import math
 import unittest
 from pathlib import Path
 
 from benches import post
-from measure import MeasureError
+from measure import MeasureError, table
 
 ORDER = [7, 15, 2, 11, 0, 9, 13, 4, 14, 6, 1, 10, 3, 12, 5, 8]
 
@@ -192,6 +193,143 @@ class AnalogSupply(unittest.TestCase):
             post.kickback(text.replace("supply 2.6 ", "supply 2.6 nan "))
         with self.assertRaises(MeasureError):
             post.kickback(text.replace("supply 2.6 ", "supply 2.6 x "))
+
+
+def weight_run(error, weight=0.5, aout_end=1.2):
+    """A weight transient on a 0.1 ns grid: reset opens at 30 ns, the transfer runs from 40 to 120 ns.
+
+    rbus - vref holds error in reset, and from 30.2 ns the reset edge takes it to 1.5 error - 20 mV.
+    aout follows rbus in reset and ends the transfer weight * error below aout_end. From 120.2 ns
+    the read switch's own edge moves aout by 50 times the error more.
+    """
+    rows = ["time v(rst) v(rsw) v(aout) error"]
+    for step in range(1260):
+        reset = 3.3 if step <= 300 else max(0.0, 3.3 * (310 - step) / 10)
+        transfer = 0.0 if step <= 400 else min(3.3, 3.3 * (step - 400) / 10)
+        if step > 1200:
+            transfer = max(0.0, 3.3 * (1210 - step) / 10)
+        kick = min(1.0, max(0.0, (step - 302) / 8))
+        on_rbus = error + kick * (0.5 * error - 0.02)
+        aout = 1.6 + on_rbus
+        if step >= 500:
+            on_rbus, aout = 0.0003, aout_end - weight * error
+            aout -= 50 * error * min(1.0, max(0.0, (step - 1202) / 8))
+        rows.append(f"{step * 1e-10:.6e} {reset:.9f} {transfer:.9f} {aout:.12f} {on_rbus:.12f}")
+    return "\n".join(rows) + "\n"
+
+
+def noise_log(cell_aout=0.8, rows=((0, 200e-6, 80e-6, 150e-6, 170e-6, 210e-6),
+                                  (1, 200e-6, 80e-6, 250e-6, 262.488e-6, 220e-6))):
+    lines = ["read_gain = 0.8", "rbus_to_cf = 0.37", f"cell_aout {cell_aout}"]
+    lines += ["noise " + " ".join(f"{value:g}" for value in row) for row in rows]
+    return "\n".join(lines) + "\n"
+
+
+class ResetWeight(unittest.TestCase):
+    def runs(self, weight=0.55, errors=(0.005, -0.005)):
+        return [table(weight_run(error, weight)) for error in errors]
+
+    def test_known_weight(self):
+        self.assertAlmostEqual(post.reset_weight(*self.runs()), 0.55, delta=1e-6)
+
+    def test_unequal_errors_either_order(self):
+        plus, minus = self.runs(errors=(0.007, -0.003))
+        self.assertAlmostEqual(post.reset_weight(plus, minus), 0.55, delta=1e-6)
+        self.assertAlmostEqual(post.reset_weight(minus, plus), 0.55, delta=1e-6)
+
+    def test_aout_moving_with_the_error_fails(self):
+        with self.assertRaises(MeasureError):
+            post.reset_weight(*self.runs(weight=-0.55))
+
+    def test_same_error_fails(self):
+        with self.assertRaises(MeasureError):
+            post.reset_weight(*self.runs(errors=(0.005, 0.005)))
+
+    def test_reset_never_opens(self):
+        plus, minus = self.runs()
+        plus["v(rst)"] = [3.3] * len(plus["time"])
+        with self.assertRaises(MeasureError):
+            post.reset_weight(plus, minus)
+
+    def test_transfer_never_ends(self):
+        plus, minus = self.runs()
+        minus["v(rsw)"] = [min(value, 3.3) if time < 120e-9 else 3.3
+                           for time, value in zip(minus["time"], minus["v(rsw)"])]
+        with self.assertRaises(MeasureError):
+            post.reset_weight(plus, minus)
+
+    def test_missing_column(self):
+        plus, minus = self.runs()
+        del minus["error"]
+        with self.assertRaises(MeasureError):
+            post.reset_weight(plus, minus)
+
+
+class StoredNoise(unittest.TestCase):
+    def test_ends(self):
+        self.assertAlmostEqual(post.stored_noise(3, 4, 6, 0), 3)
+        self.assertAlmostEqual(post.stored_noise(3, 4, 6, 1), 6)
+
+    def test_uncorrelated(self):
+        # c and a independent: c - a has 5, and c - a/2 has sqrt(9 + 4)
+        self.assertAlmostEqual(post.stored_noise(3, 4, 5, 0.5), math.sqrt(13))
+
+    def test_correlated(self):
+        # c = a / 2: c - a has half of a, and c - a/2 has none
+        self.assertAlmostEqual(post.stored_noise(2, 4, 2, 0.5), 0, delta=1e-9)
+
+    def test_inconsistent_fails(self):
+        for difference in (0.5, 7.5):
+            with self.assertRaises(MeasureError):
+                post.stored_noise(3, 4, difference, 0.5)
+
+
+class Noise(unittest.TestCase):
+    def runs(self, weight=0.5):
+        return [table(weight_run(error, weight)) for error in (0.005, -0.005)]
+
+    def test_known_figures(self):
+        # c and a independent: 109.659 uV at aout with a weight of 0.5, so 137.074 uV of written
+        # level, and with the resistors a is 250 uV, so the stored noise is 148.408 / 0.8 uV
+        figures = post.noise(noise_log(), *self.runs())
+        self.assertAlmostEqual(figures["reset_weight"], 0.5, delta=1e-6)
+        self.assertAlmostEqual(figures["reset_uv"], 137.074, delta=0.01)
+        self.assertAlmostEqual(figures["read_noise_uv"], 320.764, delta=0.01)
+        self.assertAlmostEqual(figures["fixture_uv"], 141.156, delta=0.01)
+
+    def test_weight_changes_the_reset_part(self):
+        low = post.noise(noise_log(), *self.runs(0.3))
+        high = post.noise(noise_log(), *self.runs(0.6))
+        self.assertAlmostEqual(low["reset_uv"], 1e6 * math.sqrt(6400e-12 + 0.09 * 22500e-12) / 0.8, delta=0.01)
+        self.assertAlmostEqual(high["reset_uv"], 1e6 * math.sqrt(6400e-12 + 0.36 * 22500e-12) / 0.8, delta=0.01)
+
+    def test_referred_by_cell_aout(self):
+        figures = post.noise(noise_log(cell_aout=0.4), *self.runs())
+        self.assertAlmostEqual(figures["reset_uv"], 2 * 137.074, delta=0.02)
+
+    def test_missing_or_garbled(self):
+        good = noise_log()
+        for text in ("", good.replace("cell_aout 0.8", ""), good.replace("noise 1 ", "noise 2 "),
+                     "\n".join(good.splitlines()[:-1]), good.replace("noise 0 ", "noise 0 x "),
+                     good.replace("cell_aout 0.8", "cell_aout -0.8")):
+            with self.assertRaises(MeasureError):
+                post.noise(text, *self.runs())
+
+    def test_resistors_that_lower_the_noise_fail(self):
+        rows = ((0, 200e-6, 80e-6, 150e-6, 170e-6, 210e-6), (1, 190e-6, 80e-6, 150e-6, 170e-6, 210e-6))
+        with self.assertRaises(MeasureError):
+            post.noise(noise_log(rows=rows), *self.runs())
+
+    def test_run_folder(self):
+        import tempfile
+        with tempfile.TemporaryDirectory() as name:
+            folder = Path(name)
+            (folder / "run.log").write_text(noise_log())
+            (folder / "reset_weight_1.txt").write_text(weight_run(0.005))
+            with self.assertRaises(OSError):
+                post.noise_run(folder)
+            (folder / "reset_weight_-1.txt").write_text(weight_run(-0.005))
+            self.assertAlmostEqual(post.noise_run(folder)["read_noise_uv"], 320.764, delta=0.01)
 
 
 class RecordedRun(unittest.TestCase):
