@@ -54,7 +54,9 @@ Rdc aout rbus 100MEG noisy=0
 * behind a onto Cf, so aout ends c - w a away from a clean reset. The follower's noise in
 * reset is never stored. .noise gives c, a and c - a, and the post script forms c - w a
 * from them with the weight w of the transient below. Both sources are noiseless and load
-* nothing.
+* nothing. One weight leaves out the tail's own noise as reset opens, which also reaches
+* Cf through the sense gate (Design failures, Reset sample weighed without the sense
+* gate's charge).
 Ereset_cf reset_cf 0 aout rbus 1
 Ereset_difference reset_difference reset_cf rbus vref -1
 

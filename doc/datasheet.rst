@@ -225,10 +225,12 @@ The table comes from ``make test`` of commit 9340674 on a clean clone, and
 A few rows need a word. Droop, kickback and the pedestal spread are differences
 of two reads of a few microvolts, formed inside the decks, so they resolve
 better than 0.001 uV at ``out``. The read noise is a stretch goal, estimated
-from .noise with the sampled kT/C added. It meets 350 uV at tt with the read
-amplifier's 1.73 pF load, but the deck weighs the reset sample by C_rbus/Cf
-from AC runs with vref driven, which leave out the sense transistor's gate
-charge, so the reset share may read low. The pattern and INL rows come from the
+from .noise with the sampled kT/C added. The table's 344.5 uV weighs the reset
+sample by C_rbus/Cf from AC runs with vref driven, which leave out the sense
+transistor's gate charge. With the weight from a transient from reset into
+transfer (0.484 at tt against 0.370), the noise bench reads 352.3 uV at tt
+(``signoff sim`` on commit 1ee61b6, schematic blocks and the extracted row),
+above the 350 uV goal. The pattern and INL rows come from the
 pipeline bench, whose pointers and controls come from the sequencer through
 d_cosim.
 

@@ -376,3 +376,59 @@ decks do, so the storage nodes behind open switches have a DC path. Every pass
 then converges at all five corners. ``signoff sim`` of the deck at each corner
 read 0.0108 mV at ss_cold (-4.1 uV at ``out`` for the 1.6 V cell), and the
 other corners moved by under 0.05 uV in kickback and 0.5 uV in vdda_square.
+
+Reset sample weighed without the sense gate's charge
+----------------------------------------------------
+
+The noise deck weighed the error a that reset leaves on rbus against vref by
+C_rbus/Cf, which it takes from AC runs with vref driven (``rbus_to_cf``, 0.370
+at tt). Those runs move rbus, vref and the input pair's tail together, so the
+sense transistor's gate capacitance carries no charge. A stored a is
+differential, though. The amplifier's noise leaves the pair unbalanced by a and
+its tail moves by about half of it, so the transfer also moves the gate's share
+onto Cf.
+
+The deck now measures the weight with two transients from reset into transfer,
+with the cell written at 2.1 V. A current of plus and minus 5 uA into aout makes
+the loop in reset hold rbus 5.4 mV off vref with the pair unbalanced. In a trial
+run at tt the tail moved by 5.40 mV for 10.84 mV of a. The current stays on as
+reset opens and ramps off before the transfer. The post script reads a where
+reset starts to open and aout where the read switch starts to open, and the
+weight (``reset_weight``) is aout's final change per volt of a. Since the weight
+is known only after the transients, the deck gives the .noise of c, a and c - a
+in reset, and the post script forms c - w a from them. With the AC ratio for w
+that form gives a reset share of 135.18 uV at tt, against 135.19 uV from the
+single run before. Trial copies of the tt run with a 5 ps step and a reltol of
+1e-6, and with 10 uA, gave the same weight to within 0.0001.
+
+The two weights and the read noise with each, from ``signoff sim`` of the noise
+bench on commit 1ee61b6 (schematic blocks and the extracted row). The column
+with the AC ratio is formed from the same runs' .noise parts.
+
+=========  ==========  =============  ==================  ==================
+Corner     AC ratio    Reset weight   Noise, AC ratio     Noise, transient
+=========  ==========  =============  ==================  ==================
+tt         0.370       0.484          344.5 uV            352.3 uV
+ss_cold    0.339       0.446          302.9 uV            309.6 uV
+ff_hot     0.410       0.532          385.4 uV            393.7 uV
+sf_cold    0.370       0.487          320.3 uV            327.2 uV
+fs_hot     0.372       0.482          367.3 uV            375.4 uV
+=========  ==========  =============  ==================  ==================
+
+The transient weight is 0.107 to 0.123 above the AC ratio at every corner. The
+deck before this change read 344.46 uV at tt (``signoff sim`` on commit
+8748b33), and the deck now reads 352.32 uV, above the 350 uV stretch goal. No
+circuit was changed.
+
+Where the error comes from matters, as hand-run copies of the tt run show. A 5
+mV source in series with the sense gate gave 0.318, because the loop then
+balances the pair and the gate's charge never moves. A 5 uA source from the tail
+to fold_right, in parallel with the sense transistor's channel like its own
+drain noise, gave 0.633, because the tail then holds and all of a lands across
+the gate. The stored charge follows the tail as well as a. The two runs with the
+pair unbalanced give 0.633 per volt of a and -0.300 per volt of the tail's own
+move, and a third run that drew 10 uA from the tail (10.80 mV common-mode, 0.05
+mV of a) read within 0.5% of that. A trial .noise of c - 0.633 a + 0.300 t in
+reset, with t the tail's deviation, gave a reset share of 182.0 uV and 365.4 uV
+of read noise at tt. The deck's single weight leaves out the tail's own noise,
+so its 352.3 uV still reads low. The deck does not use the two-term form yet.

@@ -78,11 +78,12 @@ microvolts. The decks read v(out) from the linearized waveform and form each
 difference in microvolts before printing it with six significant digits, so
 these rows resolve better than 0.001 uV at `out`. The read noise is a stretch
 goal and gates nothing. Its estimate integrates the .noise of the write, reset
-and transfer phases from 1 kHz to 10 GHz. The deck takes the reset sample's
-weight, C_rbus/Cf, from AC runs with vref driven, which move the input pair's
-tail together with rbus, so the sense transistor's gate charge is left out and
-the reset share may read low. A weight from a transient from reset into
-transfer has not been run yet.
+and transfer phases from 1 kHz to 10 GHz. The table's figure weighs the reset
+sample by C_rbus/Cf from AC runs with vref driven, which leave out the sense
+transistor's gate charge. The deck now takes the weight from a transient from
+reset into transfer (0.484 against 0.370 at tt), and `signoff sim` of the noise
+bench on commit 1ee61b6 reads 352.3 uV at tt, above the 350 uV goal. The
+failure notes give every corner.
 
 The read amplifier's load grew from 1.0 to 1.73 pF for the read noise. Block
 runs of a review (Design review of the plan, Review of the soundness work,

@@ -16,9 +16,11 @@ The kickback deck runs three passes: quiet supplies, the 100 mV square on vddl, 
 on the Vdda source itself (`supply_square=0` leaves the third out). The stress deck drives one set of
 shifters through the stdcell buffers and a second set, whose instance names end in `_ramp`, through
 0.5 ns ramps. The noise deck runs each phase with the bench's source resistors silent and again with
-them noisy, and prints their share apart.
+them noisy, then two transients from reset into transfer whose tables (`reset_weight_1.txt`,
+`reset_weight_-1.txt`) give the reset sample's weight. Its post script forms the reset share, the
+resistors' share and the read noise.
 
-The Python files are the decks' post scripts: `post.py` (pipeline, pedestal, droop, kickback) and
+The Python files are the decks' post scripts: `post.py` (pipeline, pedestal, droop, kickback, noise) and
 `stress.py`, with `coupling_caps.py` for the cell_row configuration's coupling bench. A whole-channel deck includes `channel.spice`, drives the logic supply (`Vddl`), vin
 and the pointers it needs, and leaves the rest low. The model bench is a command,
 `model/bench.py`, which writes its storage decks itself (`model/decks.py`) and includes the
