@@ -432,3 +432,70 @@ mV of a) read within 0.5% of that. A trial .noise of c - 0.633 a + 0.300 t in
 reset, with t the tail's deviation, gave a reset share of 182.0 uV and 365.4 uV
 of read noise at tt. The deck's single weight leaves out the tail's own noise,
 so its 352.3 uV still reads low. The deck does not use the two-term form yet.
+
+A read that remembered the one before
+-------------------------------------
+
+The read_memory bench reads cell 1 at vref twice, then cell 0 at 2.6 V, then cell
+1 again, on the read path as the channel drives it (shifters on pre, rst and the
+two read pointers, the extracted row, the amplifier and the follower into 2 pF).
+On the circuit of commit 8748b33, with the 1.73 pF output load, the baseline read
+after the full-scale read moved by the figures below (``signoff sim`` of
+read_memory at each corner with the deck of commit 76ab1a7, whose circuit is that of
+8748b33).
+
+=========  ===================  =====================
+Corner     Shift at out         Memory
+=========  ===================  =====================
+tt         78.7 uV              0.094 mV/V
+ss_cold    910.3 uV             1.216 mV/V
+ff_hot     -177.7 uV            0.188 mV/V
+sf_cold    15.3 uV              0.018 mV/V
+fs_hot     1702.4 uV            2.022 mV/V
+=========  ===================  =====================
+
+The limit is 0.1 mV of written level per volt of the previous read. Two things
+held the last read. First, after a full-scale read the reset has to bring aout
+up about 0.8 V, and with 120 uA of tail current into 1.73 pF and the read bus
+it slewed for most of the 15 ns. At fs_hot aout was still 2.7 mV short of its
+baseline value when reset opened. Second, the follower's slew back up kicks the
+gates of its 300 uA current source, and the shared 10 uA vbp line took about 60
+ns to recover, so out sat 0.1 mV low when the next read was taken although aout
+had settled.
+
+We tried these, at fs_hot unless the line says otherwise (hand-run copies of the
+read_memory run folders, and ``signoff sim`` of read_loop, settling, noise and
+power for the one kept).
+
+* Reset released at 17.5 ns instead of 15 ns, set in the deck's rst_release
+  on the old circuit: 0.26 mV/V, 0.077 at tt, 0.017 at ss_cold. Noise, settling,
+  margins and power do not change, but fs_hot still misses and the sequencer
+  would have to release rst on the clock's falling edge.
+* A pMOS half on the reset switch (30/0.6 um on rstswb), old load: 1.23 mV/V.
+  The reset was limited by slew, not by the switch.
+* 0.73 pF of the load switched in only after reset, its plate held at vref in
+  reset, 1.0 pF fixed: 0.144 mV/V at fs_hot, 0.096 at ss_cold. Reset phase margin
+  70.5 to 71.5 degrees over the corners (77.3 at worst before). With rst at 17.5
+  ns on top, 0.156 mV/V, so what was left was no longer the reset.
+* Freezing the bias lines with 1 uF each in a copy took fs_hot to 0.038 mV/V,
+  and freezing vbp alone removed the follower's share. Four units on vbp for
+  everyone moved the amplifier's own share instead (0.18 mV/V). A line of its own
+  for the follower at 10 uA did nothing, at 40 uA it gave 0.018 mV/V, at 80 uA
+  0.030.
+* The switched load and the follower's own 40 uA line together are kept (commit
+  d1d78bc): 0.057 mV/V at tt, 0.005 at ss_cold, 0.054 at ff_hot, 0.033 at sf_cold
+  and 0.018 at fs_hot. Settling at ss_cold 0.011 mV. Read phase margins 70.5 to
+  71.5 degrees in reset, 89.6 to 91.1 in the gap and 93.5 to 97.3 in the
+  transfer. Power at tt 5.175 mW against 5.04 before, the 40 uA line. Read noise
+  at tt 357.2 uV with the deck's transient weight, against 352.3 uV before,
+  because reset now sees 1.0 pF.
+
+An output-side reset (aout tied to vref in reset) would move the load's charge,
+up to 1.4 pC a read, into the reference that every channel shares, so it was not
+built. Recovering the noise in the write driver was not tried here.
+
+Two splits of the load were tried to bring the read noise back under 350 uV
+without reopening the memory, and both reopened it. With 1.3 pF fixed and 0.69
+pF switched the noise at tt was 350.2 uV and the memory at fs_hot 0.59 mV/V.
+With 1.0 pF fixed and 1.3 pF switched the noise was 347.7 uV, and the memory at
+fs_hot 1.53 mV/V and at tt 0.25 mV/V. The read noise stretch goal stays open.

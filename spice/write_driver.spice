@@ -39,8 +39,12 @@ XMout out stage1 vdda vdda sg13_hv_pmos w=20u l=0.5u ng=2 m=6
 * wider pair needs it for 7 dB of gain margin. The tail's 110 uA slews it at 0.24 V/ns.
 XCc comp out cap_cmim w=17.5u l=17.5u
 
-* buffer, 110 uA so it stays on through a full-scale rising step, narrow because its drain
-* capacitance on stage1 is to vss and lets stage1 lag the supply
+* Buffer, 110 uA, narrow because its drain capacitance on stage1 is to vss and lets stage1 lag
+* the supply. On a full-scale rising step out climbs faster than the sink can pull comp along
+* Cc (0.24 V/ns), so at ss_cold the buffer carries under 1 uA for 1.7 ns. The pair is fully
+* switched then and the driver slews open-loop, stage1 held down by the pair's current into the
+* output gate. The buffer turns back on as the slope falls, before the linear settling, and
+* the cell is within 0.12 mV 18 ns after the step.
 XMbuffer stage1 sinkcasc comp vss sg13_hv_nmos w=10u l=0.6u
 XMbuffer_casc comp tailcasc buffer_sink vss sg13_hv_nmos w=10u l=0.6u m=5
 XMbuffer_sink buffer_sink vbn vss vss sg13_hv_nmos w=10u l=2u m=11
