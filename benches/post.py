@@ -75,7 +75,44 @@ def kickback(text):
     return figures
 
 
-BENCHES = {"pipeline": pipeline, "pedestal": pedestal, "droop": droop, "kickback": kickback}
+SWITCH_LINES = ["wsw", "wswb", "rsw", "rswb"]
+SUPPLY_ORDERS = {1: "vdda first", 2: "vddl first"}
+
+
+def power_up(text):
+    """Worst drive of a cell switch line towards closed, over both supply orders.
+
+    A 'pass' row holds the pass, its time points with vdda above 1 V, and vdda and vddl at
+    the end. A row of each line family holds the pass, the line's index and the line's worst
+    drive in V while vdda is above 1 V: the line itself for wsw and rsw, and vdda minus the
+    line for wswb and rswb.
+    """
+    passes = tagged_rows(text, "pass", 4)
+    if sorted(row[0] for row in passes) != sorted(SUPPLY_ORDERS):
+        raise MeasureError(f"power_up: passes {[row[0] for row in passes]}, expected 1 and 2")
+    for number, points, vdda_end, vddl_end in passes:
+        if points < 1:
+            raise MeasureError(f"power_up: pass {number:g} never has vdda above 1 V")
+        if vdda_end <= 1 or vddl_end <= 1:
+            raise MeasureError(f"power_up: pass {number:g} ends with vdda at {vdda_end:g} V "
+                               f"and vddl at {vddl_end:g} V")
+
+    expected = {(number, index) for number in SUPPLY_ORDERS for index in range(16)}
+    worst = None
+    for family in SWITCH_LINES:
+        rows = tagged_rows(text, family, 3)
+        found = [(row[0], row[1]) for row in rows]
+        if len(found) != len(expected) or set(found) != expected:
+            raise MeasureError(f"power_up: {family} rows do not cover 16 lines in both passes once each")
+        for number, index, drive in rows:
+            if worst is None or drive > worst[0]:
+                worst = (drive, f"{family}{index:g}", int(number))
+    drive, line, number = worst
+    return {"switch_v": drive, "worst_line": f"{line} in pass {number} ({SUPPLY_ORDERS[number]})"}
+
+
+BENCHES = {"pipeline": pipeline, "pedestal": pedestal, "droop": droop, "kickback": kickback,
+           "power_up": power_up}
 
 
 def main(argv):
@@ -87,7 +124,10 @@ def main(argv):
     except (OSError, MeasureError) as error:
         sys.exit(f"post {argv[1]}: {error}")
     for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+        if isinstance(value, str):
+            print(f"{name}: {value}")
+        else:
+            print(f"{name} = {value:.6g}")
 
 
 if __name__ == "__main__":

@@ -194,6 +194,83 @@ class AnalogSupply(unittest.TestCase):
             post.kickback(text.replace("supply 2.6 ", "supply 2.6 x "))
 
 
+def power_up_log(drives=None, rest=0.002, points=(150, 80), ends=((3.3, 1.2), (3.3, 1.2))):
+    """The power-up deck's log, every line at rest but those in drives, keyed (family, pass, index)."""
+    drives = drives or {}
+    lines = []
+    for number in (1, 2):
+        vdda_end, vddl_end = ends[number - 1]
+        lines.append(f"pass {number} {points[number - 1]} {vdda_end} {vddl_end}")
+        for index in range(16):
+            for family in post.SWITCH_LINES:
+                lines.append(f"{family} {number} {index} {drives.get((family, number, index), rest):.6g}")
+    return "\n".join(lines) + "\n"
+
+
+class PowerUp(unittest.TestCase):
+    def test_all_open(self):
+        figures = post.power_up(power_up_log())
+        self.assertAlmostEqual(figures["switch_v"], 0.002, delta=1e-9)
+
+    def test_one_closed_line(self):
+        figures = post.power_up(power_up_log({("rsw", 1, 7): 3.3}))
+        self.assertAlmostEqual(figures["switch_v"], 3.3, delta=1e-9)
+        self.assertEqual(figures["worst_line"], "rsw7 in pass 1 (vdda first)")
+
+    def test_swb_line_in_second_pass(self):
+        figures = post.power_up(power_up_log({("wswb", 2, 15): 0.45, ("wsw", 1, 0): 0.2}))
+        self.assertAlmostEqual(figures["switch_v"], 0.45, delta=1e-9)
+        self.assertEqual(figures["worst_line"], "wswb15 in pass 2 (vddl first)")
+
+    def test_worst_either_order(self):
+        for first, second in ((0.25, 0.5), (0.5, 0.25)):
+            figures = post.power_up(power_up_log({("rswb", 1, 3): first, ("rswb", 2, 3): second}))
+            self.assertAlmostEqual(figures["switch_v"], 0.5, delta=1e-9)
+            self.assertEqual(figures["worst_line"],
+                             "rswb3 in pass 1 (vdda first)" if first > second else "rswb3 in pass 2 (vddl first)")
+        for first, second in (("wsw", "rswb"), ("rswb", "wsw")):
+            figures = post.power_up(power_up_log({(first, 1, 2): 0.1, (second, 1, 9): 0.3}))
+            self.assertEqual(figures["worst_line"], f"{second}9 in pass 1 (vdda first)")
+
+    def test_below_ground_is_open(self):
+        figures = post.power_up(power_up_log({("wsw", 1, 4): -0.2}, rest=-0.01))
+        self.assertAlmostEqual(figures["switch_v"], -0.01, delta=1e-9)
+
+    def test_missing_line(self):
+        text = power_up_log().replace("rsw 2 11 0.002\n", "")
+        with self.assertRaises(MeasureError):
+            post.power_up(text)
+
+    def test_line_twice(self):
+        text = power_up_log().replace("rsw 2 11 0.002\n", "rsw 2 12 0.002\n")
+        with self.assertRaises(MeasureError):
+            post.power_up(text)
+
+    def test_pass_missing(self):
+        text = "\n".join(line for line in power_up_log().splitlines() if line.split()[1] != "2")
+        with self.assertRaises(MeasureError):
+            post.power_up(text)
+        with self.assertRaises(MeasureError):
+            post.power_up(power_up_log().replace("pass 2 ", "pass 1 "))
+
+    def test_vdda_never_above_1_v(self):
+        with self.assertRaises(MeasureError):
+            post.power_up(power_up_log(points=(150, 0)))
+
+    def test_supply_not_up(self):
+        with self.assertRaises(MeasureError):
+            post.power_up(power_up_log(ends=((3.3, 1.2), (3.3, 0))))
+        with self.assertRaises(MeasureError):
+            post.power_up(power_up_log(ends=((0.9, 1.2), (3.3, 1.2))))
+
+    def test_garbled(self):
+        for text in ("", power_up_log().replace("wswb 1 5 ", "wswb 1 5 x "),
+                     power_up_log().replace("wswb 1 5 0.002", "wswb 1 5 nan"),
+                     power_up_log().replace("pass 1 150", "pass 1")):
+            with self.assertRaises(MeasureError):
+                post.power_up(text)
+
+
 class RecordedRun(unittest.TestCase):
     def test_pipeline_at_tt(self):
         text = (Path(__file__).parent / "cases" / "pipeline_tt.log").read_text()
