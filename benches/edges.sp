@@ -10,7 +10,8 @@ Vddl vddl 0 {vddl}
 Vpointer pointer 0 pulse(0 {vddl} 2n 0.2n 0.2n 20n 50n)
 Xbuffer in pointer vddl 0 sg13g2_buf_2
 
-Xshifter in sw swb vddl vdda 0 level_shifter
+Xsense vddl logic_off vdda 0 vddl_sense
+Xshifter in sw swb vddl vdda 0 logic_off level_shifter
 
 * line load: this channel's write switch, seven more channels and the wire
 Xcell wbus rbus sw swb 0 vdda vdda 0 storage_cell

@@ -17,6 +17,9 @@ Vtselb tselb 0 {vdd}
 Xmux vin vtest tsel tselb vmux vdda 0 input_mux
 Xdriver vmux wbus wbus vbn vdda 0 write_driver
 
+* the row's vddl sense, shared by both sets of shifters
+Xsense vddl logic_off vdda 0 vddl_sense
+
 * pointers and reset through the stdcell buffers
 * Reset is closed from the start and the read switch from 1 ns, so the cell starts at vref
 * through the circuit. The read pointer is low at the operating point, because one more
@@ -27,9 +30,9 @@ Vreset reset_source 0 pwl(0 {vddl} 75n {vddl} 75.2n 0 165n 0 165.2n {vddl})
 Xbuffer_write write write_source vddl 0 sg13g2_buf_2
 Xbuffer_read read read_source vddl 0 sg13g2_buf_2
 Xbuffer_reset reset reset_source vddl 0 sg13g2_buf_2
-Xshift_write write wsw wswb vddl vdda 0 level_shifter
-Xshift_read read rsw rswb vddl vdda 0 level_shifter
-Xshift_reset reset rstsw rstswb vddl vdda 0 level_shifter
+Xshift_write write wsw wswb vddl vdda 0 logic_off level_shifter
+Xshift_read read rsw rswb vddl vdda 0 logic_off level_shifter
+Xshift_reset reset rstsw rstswb vddl vdda 0 logic_off level_shifter
 
 * the cell, and seven more channels on the same switch lines
 Xcell wbus rbus wsw wswb rsw rswb vdda 0 storage_cell
@@ -62,9 +65,9 @@ Vreset_ramp reset_ramp_source 0 pwl(0 {vddl} 75n {vddl} 75.8n 0 165n 0 165.8n {v
 Rwrite_ramp write_ramp_source write_ramp 1k
 Rread_ramp read_ramp_source read_ramp 1k
 Rreset_ramp reset_ramp_source reset_ramp 1k
-Xshift_write_ramp write_ramp wsw_ramp wswb_ramp vddl vdda 0 level_shifter
-Xshift_read_ramp read_ramp rsw_ramp rswb_ramp vddl vdda 0 level_shifter
-Xshift_reset_ramp reset_ramp rstsw_ramp rstswb_ramp vddl vdda 0 level_shifter
+Xshift_write_ramp write_ramp wsw_ramp wswb_ramp vddl vdda 0 logic_off level_shifter
+Xshift_read_ramp read_ramp rsw_ramp rswb_ramp vddl vdda 0 logic_off level_shifter
+Xshift_reset_ramp reset_ramp rstsw_ramp rstswb_ramp vddl vdda 0 logic_off level_shifter
 
 * their line loads: eight channels' cells, a second amplifier's reset switch and the wires
 Xcells_ramp other_wbus other_rbus wsw_ramp wswb_ramp rsw_ramp rswb_ramp vdda 0 storage_cell m=8

@@ -1,5 +1,5 @@
 * level shifter: one pointer bit to a transmission-gate line pair on vdda
-.subckt level_shifter in sw swb vddl vdda vss
+.subckt level_shifter in sw swb vddl vdda vss logic_off
 
 * input inverter, sized for one 4 um logic gate
 XMip inb in vddl vddl sg13_lv_pmos w=4u l=0.13u
@@ -25,6 +25,12 @@ XMh1 qb q vss vss sg13_hv_nmos w=2u l=0.6u
 * 1 um: q's release is small, and as qb falls on turn-on a wider hold's own channel charge
 * pulled q below ground
 XMh2 q qb vss vss sg13_hv_nmos w=1u l=0.6u
+
+* Off state without vddl, from the row's vddl sense. Both pull-downs sit under vddl cascodes, so
+* with vddl at 0 the latch would settle wherever its pull-ups put it, which was q high.
+* 1/0.6 um: overrides q's keeper, and q's pull-up stack as well, at vdda = 1 V. Its gate never
+* moves while vddl is up.
+XMo q logic_off vss vss sg13_hv_nmos w=1u l=0.6u
 
 * keepers, weak so that a pull-down overrides them at once
 XMk1 qb q vdda vdda sg13_hv_pmos w=0.5u l=1u

@@ -9,47 +9,50 @@
 + rswb0 rswb1 rswb2 rswb3 rswb4 rswb5 rswb6 rswb7 rswb8 rswb9 rswb10 rswb11 rswb12 rswb13 rswb14 rswb15
 + presw preswb rstsw rstswb tselsw tselswb
 
+* every latch held off while vddl is missing
+Xsense vddl logic_off vdda vss vddl_sense
+
 * one instance a line pair, so each draws its own mismatch
 * write pointers
-Xw0 wsel0 wsw0 wswb0 vddl vdda vss level_shifter
-Xw1 wsel1 wsw1 wswb1 vddl vdda vss level_shifter
-Xw2 wsel2 wsw2 wswb2 vddl vdda vss level_shifter
-Xw3 wsel3 wsw3 wswb3 vddl vdda vss level_shifter
-Xw4 wsel4 wsw4 wswb4 vddl vdda vss level_shifter
-Xw5 wsel5 wsw5 wswb5 vddl vdda vss level_shifter
-Xw6 wsel6 wsw6 wswb6 vddl vdda vss level_shifter
-Xw7 wsel7 wsw7 wswb7 vddl vdda vss level_shifter
-Xw8 wsel8 wsw8 wswb8 vddl vdda vss level_shifter
-Xw9 wsel9 wsw9 wswb9 vddl vdda vss level_shifter
-Xw10 wsel10 wsw10 wswb10 vddl vdda vss level_shifter
-Xw11 wsel11 wsw11 wswb11 vddl vdda vss level_shifter
-Xw12 wsel12 wsw12 wswb12 vddl vdda vss level_shifter
-Xw13 wsel13 wsw13 wswb13 vddl vdda vss level_shifter
-Xw14 wsel14 wsw14 wswb14 vddl vdda vss level_shifter
-Xw15 wsel15 wsw15 wswb15 vddl vdda vss level_shifter
+Xw0 wsel0 wsw0 wswb0 vddl vdda vss logic_off level_shifter
+Xw1 wsel1 wsw1 wswb1 vddl vdda vss logic_off level_shifter
+Xw2 wsel2 wsw2 wswb2 vddl vdda vss logic_off level_shifter
+Xw3 wsel3 wsw3 wswb3 vddl vdda vss logic_off level_shifter
+Xw4 wsel4 wsw4 wswb4 vddl vdda vss logic_off level_shifter
+Xw5 wsel5 wsw5 wswb5 vddl vdda vss logic_off level_shifter
+Xw6 wsel6 wsw6 wswb6 vddl vdda vss logic_off level_shifter
+Xw7 wsel7 wsw7 wswb7 vddl vdda vss logic_off level_shifter
+Xw8 wsel8 wsw8 wswb8 vddl vdda vss logic_off level_shifter
+Xw9 wsel9 wsw9 wswb9 vddl vdda vss logic_off level_shifter
+Xw10 wsel10 wsw10 wswb10 vddl vdda vss logic_off level_shifter
+Xw11 wsel11 wsw11 wswb11 vddl vdda vss logic_off level_shifter
+Xw12 wsel12 wsw12 wswb12 vddl vdda vss logic_off level_shifter
+Xw13 wsel13 wsw13 wswb13 vddl vdda vss logic_off level_shifter
+Xw14 wsel14 wsw14 wswb14 vddl vdda vss logic_off level_shifter
+Xw15 wsel15 wsw15 wswb15 vddl vdda vss logic_off level_shifter
 
 * read pointers
-Xr0 rsel0 rsw0 rswb0 vddl vdda vss level_shifter
-Xr1 rsel1 rsw1 rswb1 vddl vdda vss level_shifter
-Xr2 rsel2 rsw2 rswb2 vddl vdda vss level_shifter
-Xr3 rsel3 rsw3 rswb3 vddl vdda vss level_shifter
-Xr4 rsel4 rsw4 rswb4 vddl vdda vss level_shifter
-Xr5 rsel5 rsw5 rswb5 vddl vdda vss level_shifter
-Xr6 rsel6 rsw6 rswb6 vddl vdda vss level_shifter
-Xr7 rsel7 rsw7 rswb7 vddl vdda vss level_shifter
-Xr8 rsel8 rsw8 rswb8 vddl vdda vss level_shifter
-Xr9 rsel9 rsw9 rswb9 vddl vdda vss level_shifter
-Xr10 rsel10 rsw10 rswb10 vddl vdda vss level_shifter
-Xr11 rsel11 rsw11 rswb11 vddl vdda vss level_shifter
-Xr12 rsel12 rsw12 rswb12 vddl vdda vss level_shifter
-Xr13 rsel13 rsw13 rswb13 vddl vdda vss level_shifter
-Xr14 rsel14 rsw14 rswb14 vddl vdda vss level_shifter
-Xr15 rsel15 rsw15 rswb15 vddl vdda vss level_shifter
+Xr0 rsel0 rsw0 rswb0 vddl vdda vss logic_off level_shifter
+Xr1 rsel1 rsw1 rswb1 vddl vdda vss logic_off level_shifter
+Xr2 rsel2 rsw2 rswb2 vddl vdda vss logic_off level_shifter
+Xr3 rsel3 rsw3 rswb3 vddl vdda vss logic_off level_shifter
+Xr4 rsel4 rsw4 rswb4 vddl vdda vss logic_off level_shifter
+Xr5 rsel5 rsw5 rswb5 vddl vdda vss logic_off level_shifter
+Xr6 rsel6 rsw6 rswb6 vddl vdda vss logic_off level_shifter
+Xr7 rsel7 rsw7 rswb7 vddl vdda vss logic_off level_shifter
+Xr8 rsel8 rsw8 rswb8 vddl vdda vss logic_off level_shifter
+Xr9 rsel9 rsw9 rswb9 vddl vdda vss logic_off level_shifter
+Xr10 rsel10 rsw10 rswb10 vddl vdda vss logic_off level_shifter
+Xr11 rsel11 rsw11 rswb11 vddl vdda vss logic_off level_shifter
+Xr12 rsel12 rsw12 rswb12 vddl vdda vss logic_off level_shifter
+Xr13 rsel13 rsw13 rswb13 vddl vdda vss logic_off level_shifter
+Xr14 rsel14 rsw14 rswb14 vddl vdda vss logic_off level_shifter
+Xr15 rsel15 rsw15 rswb15 vddl vdda vss logic_off level_shifter
 
 * controls
-Xpre pre presw preswb vddl vdda vss level_shifter
-Xrst rst rstsw rstswb vddl vdda vss level_shifter
-Xtsel tsel tselsw tselswb vddl vdda vss level_shifter
+Xpre pre presw preswb vddl vdda vss logic_off level_shifter
+Xrst rst rstsw rstswb vddl vdda vss logic_off level_shifter
+Xtsel tsel tselsw tselswb vddl vdda vss logic_off level_shifter
 
 * wire estimates, pointer lines across eight channels
 Cwire_wsw0 wsw0 vss 50f
@@ -124,4 +127,7 @@ Cwire_rstsw rstsw vss 20f
 Cwire_rstswb rstswb vss 20f
 Cwire_tselsw tselsw vss 20f
 Cwire_tselswb tselswb vss 20f
+
+* wire estimate, the sense's line along the row
+Cwire_logic_off logic_off vss 20f
 .ends shifter_row
