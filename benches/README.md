@@ -18,7 +18,12 @@ shifters through the stdcell buffers and a second set, whose instance names end 
 0.5 ns ramps. The noise deck runs each phase with the bench's source resistors silent and again with
 them noisy, and prints their share apart.
 
-The Python files are the decks' post scripts: `post.py` (pipeline, pedestal, droop, kickback) and
+The power-up deck holds the shifter row, its wire capacitors and eight channels' cells on every
+pointer pair, with the sequencer's reset values on the inputs. It runs twice, once with vdda
+brought up before vddl and once the other way, and echoes each cell switch line's worst drive
+towards closed while vdda is above 1 V.
+
+The Python files are the decks' post scripts: `post.py` (pipeline, pedestal, droop, kickback, power_up) and
 `stress.py`, with `coupling_caps.py` for the cell_row configuration's coupling bench. A whole-channel deck includes `channel.spice`, drives the logic supply (`Vddl`), vin
 and the pointers it needs, and leaves the rest low. The model bench is a command,
 `model/bench.py`, which writes its storage decks itself (`model/decks.py`) and includes the
