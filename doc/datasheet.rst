@@ -120,6 +120,31 @@ closed reset. Between reads the amplifier idles in reset with the precharge
 closed. A cell must never be written and read at once, because wbus would then
 meet the amplifier's virtual ground through two 3 kOhm switches and rail aout.
 
+Supply sequencing
+-----------------
+
+Either supply may come up first. While vddl is missing, the shifters' latches
+have no working pull-down, so a vddl sense on vdda holds every latch off:
+every switch line pair stays open (sw at vss, swb at vdda) from the moment
+vdda passes 1 V until vddl is up. Above the sense's trip each shifter keeps
+that state until vddl is high enough for its input to set it, so the
+sequencer's reset values then close only the precharge and the reset. With
+vddl first, the inputs set the shifters as vdda comes up.
+
+The power-up bench runs both orders with 1 us ramps, every pointer low and
+eight channels' cells on every pointer pair. The worst drive of any cell switch
+line towards closed is 0.39 mV at tt, 0.36 mV at ff_hot and 0.37 mV at sf_cold
+against 0.3 V, and 0.44 mV at ss_cold and 0.37 mV at fs_hot (``signoff sim``
+of commit 01a0623, schematic). Without the sense every line closed with vdda
+first, for a figure of 3.3 V at tt and 3.6 V at ff_hot and sf_cold (same
+bench on commit beae7d0).
+
+The sense trips at a vddl of 0.54 V (ff_hot, fs_hot) to 0.73 V (ss_cold,
+sf_cold), 0.64 V at tt, well below the 1.08 V minimum. It draws 2.3 uA from
+vdda at tt with vddl up, 1.5 uA at fs_hot and 3.5 uA at sf_cold, and under
+0.1 nA with vddl at 0. These figures come from DC sweeps of the sense alone
+on the schematic at all five corners, run by hand on commit 01a0623.
+
 Sequencer
 ---------
 

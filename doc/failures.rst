@@ -376,3 +376,36 @@ decks do, so the storage nodes behind open switches have a DC path. Every pass
 then converges at all five corners. ``signoff sim`` of the deck at each corner
 read 0.0108 mV at ss_cold (-4.1 uV at ``out`` for the 1.6 V cell), and the
 other corners moved by under 0.05 uV in kickback and 0.5 uV in vdda_square.
+
+Switch lines closed while the logic supply was off
+--------------------------------------------------
+
+The power-up deck brings vdda up in 1 us with vddl at 0 and then vddl, and
+runs again with vddl first. Every pointer input is low, so every cell switch
+should stay open. With vdda first, every write and read line closed as soon as
+vdda passed about 1 V (wsw0 crossed 1 V at vdda = 1.02 V at tt and 1.08 V at
+sf_cold) and stayed closed until vddl reached 0.79 V at tt and 0.88 V at
+sf_cold. The deck read 3.300 V at tt and 3.600 V at ff_hot and sf_cold against
+0.3 V (``signoff sim`` of commit beae7d0, schematic). With all 35 lines closed,
+the write bus would meet the read bus through 16 cells and the read bus would
+meet vref through the precharge.
+
+Both pull-downs of each shifter latch sit under cascodes whose gates are on
+vddl, so with vddl at 0 neither side can pull down. sw starts low, which
+enables q's pull-up stack while swn keeps qb's stack off, so q rises with vdda
+and the latch settles with sw high and swb low.
+
+A vddl sense on vdda now drives logic_off, one line for the whole shifter row,
+and an nMOS in every shifter holds q low while logic_off is high. The first
+sense raised its detector node only through its 0.5/20 um load, and when a 1 us
+ramp passed vdda = 1 V that node was still at 0.05 V. The latches closed at
+about 1.2 V of vdda, before logic_off followed vdda at about 1.37 V, and the
+deck read 1.40 V at tt (``signoff sim`` at tt of that first sense, which was
+not committed). About 100 fF of MIM capacitance from the detector node to vdda
+makes it follow a fast ramp, and a slow ramp leaves the load time to raise it.
+By-hand ngspice runs of the sense with one loaded shifter held both lines
+within 0.5 mV of open for ramps of 10 us, 100 us and 1 ms at tt, ff_hot and
+sf_cold (schematic). The deck now reads 0.39 mV at tt, 0.36 mV at ff_hot and
+0.37 mV at sf_cold, the lag of swb behind the ramp, and 0.44 mV at ss_cold and
+0.37 mV at fs_hot, which CI does not run (``signoff sim`` of commit 01a0623,
+schematic).

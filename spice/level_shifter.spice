@@ -28,7 +28,7 @@ XMh2 q qb vss vss sg13_hv_nmos w=1u l=0.6u
 
 * Off state without vddl, from the row's vddl sense. Both pull-downs sit under vddl cascodes, so
 * with vddl at 0 the latch would settle wherever its pull-ups put it, which was q high.
-* 1/0.6 um: overrides q's keeper, and q's pull-up stack as well, at vdda = 1 V. Its gate never
+* 1/0.6 um: holds q low from vdda = 1 V in the power-up deck at every corner. Its gate never
 * moves while vddl is up.
 XMo q logic_off vss vss sg13_hv_nmos w=1u l=0.6u
 
