@@ -24,7 +24,7 @@ Xshift vddl vdda 0
 * line loads: eight channels' cells on each pointer pair
 * The buses sit at their resting levels in proportion to vdda, as the write driver and the read
 * amplifier would. Held at 2.1 and 1.6 V with vdda at 0, they forward-bias every switch pMOS's
-* junctions into the well, and the run takes eight times as long.
+* junctions into the well, and the run takes five times as long.
 Ewbus wbus 0 vdda 0 {2.1/vdd}
 Erbus rbus 0 vdda 0 {1.6/vdd}
 Xcells0 wbus rbus wsw0 wswb0 rsw0 rswb0 vdda 0 storage_cell m=8
