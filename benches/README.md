@@ -20,7 +20,13 @@ them noisy, then two transients from reset into transfer whose tables (`reset_we
 `reset_weight_-1.txt`) give the reset sample's weight. Its post script forms the reset share, the
 resistors' share and the read noise.
 
-The Python files are the decks' post scripts: `post.py` (pipeline, pedestal, droop, kickback, noise) and
+The power-up deck holds the shifter row, its wire capacitors and eight channels' cells on every
+pointer pair, with the sequencer's reset values on the inputs. It runs twice, once with vdda
+brought up before vddl and once the other way, and echoes each cell switch line's worst drive
+towards closed while vdda is above 1 V.
+
+The Python files are the decks' post scripts: `post.py` (pipeline, pedestal, droop, kickback, noise,
+read_memory, power_up) and
 `stress.py`, with `coupling_caps.py` for the cell_row configuration's coupling bench. A whole-channel deck includes `channel.spice`, drives the logic supply (`Vddl`), vin
 and the pointers it needs, and leaves the rest low. The model bench is a command,
 `model/bench.py`, which writes its storage decks itself (`model/decks.py`) and includes the
