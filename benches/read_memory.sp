@@ -36,10 +36,11 @@ Xbpre pre d_pre vddl 0 sg13g2_buf_2
 Xbrst rst d_rst vddl 0 sg13g2_buf_2
 Xbr0 rsel0 d_rsel0 vddl 0 sg13g2_buf_2
 Xbr1 rsel1 d_rsel1 vddl 0 sg13g2_buf_2
-Xpre pre presw preswb vddl vdda 0 level_shifter
-Xrst rst rstsw rstswb vddl vdda 0 level_shifter
-Xr0 rsel0 rsw0 rswb0 vddl vdda 0 level_shifter
-Xr1 rsel1 rsw1 rswb1 vddl vdda 0 level_shifter
+Xsense vddl logic_off vdda 0 vddl_sense
+Xpre pre presw preswb vddl vdda 0 logic_off level_shifter
+Xrst rst rstsw rstswb vddl vdda 0 logic_off level_shifter
+Xr0 rsel0 rsw0 rswb0 vddl vdda 0 logic_off level_shifter
+Xr1 rsel1 rsw1 rswb1 vddl vdda 0 logic_off level_shifter
 
 * line loads as in the channel: the wire, and the same cells of seven more channels
 Cwire_presw presw 0 20f
