@@ -405,7 +405,7 @@ The two weights and the read noise with each, from ``signoff sim`` of the noise
 bench on commit 1ee61b6 (schematic blocks and the extracted row). The column
 with the AC ratio is formed from the same runs' .noise parts.
 
-=========  ==========  =============  ==================  ===========
+=========  ==========  =============  ==================  ==================
 Corner     AC ratio    Reset weight   Noise, AC ratio     Noise, transient
 =========  ==========  =============  ==================  ==================
 tt         0.370       0.484          344.5 uV            352.3 uV
@@ -499,7 +499,7 @@ without reopening the memory, and both reopened it. With 1.3 pF fixed and 0.69
 pF switched the noise at tt was 350.2 uV and the memory at fs_hot 0.59 mV/V.
 With 1.0 pF fixed and 1.3 pF switched the noise was 347.7 uV, and the memory at
 fs_hot 1.53 mV/V and at tt 0.25 mV/V. The read noise stretch goal stays open.
-=======
+
 Switch lines closed while the logic supply was off
 --------------------------------------------------
 
