@@ -275,3 +275,62 @@ are closed here.
        no ringing past the rails. The stress bench drives a second set of
        shifters through 0.5 ns ramps.
      - the stress bench at ff_hot and sf_cold
+
+Review of the soundness work
+----------------------------
+
+One reviewer read the landed shifter, write driver, charge amplifier, fenced
+row and their benches, and ran block decks of its own at the corners. Cases 33
+to 37 are closed here. Cases 23 to 32 concern the test mode and the
+deconvolution readout, which signoff/pending lists as not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 33
+     - The read load grew from 1.0 to 1.73 pF for noise, and the 15 ns reset
+       no longer clears a full-scale read at the 3.0 V corners, so each read
+       keeps part of the one before.
+     - degrades INL and pattern, corrupts consecutive samples
+     - 0.73 pF of the load is switched in only after reset, with its plate
+       held at vref in reset, and the follower's current source has a 40 uA
+       bias line of its own, whose recovery from the follower's slew held
+       the rest. The options tried, with their memory, noise, margins and
+       power, are in the failure notes.
+     - row ``read_memory`` at tt, ss_cold and fs_hot, ``make
+       read-memory-corners`` for ff_hot and sf_cold
+   * - 34
+     - With vddl missing while vdda is up, every shifter settles with its
+       switch closed until vddl passes about 0.8 to 0.9 V.
+     - degrades power-up safety
+     - A vddl sense on vdda drives logic_off, and an nMOS in every shifter
+       holds its latch off while vddl is below 0.54 to 0.73 V. The sense draws
+       1.5 to 3.5 uA.
+     - row ``power_up`` at tt, ff_hot and sf_cold, fault
+       ``power_up_without_hold``
+   * - 35
+     - The noise deck weighs the reset sample by C_rbus/Cf from AC runs with
+       vref driven, which leave out the sense transistor's gate charge.
+     - voids the read-noise figure
+     - The weight comes from two linear transients from reset into transfer,
+       and both weights are printed. The read noise at tt is then above 350
+       uV, and the stretch goal is listed in signoff/pending.
+     - the noise bench (row ``read_noise``, stretch)
+   * - 36
+     - signoff/pending was empty while the deconvolution readout and the test
+       mode's kickback figure were not built.
+     - voids the pending list
+     - Every row, cell and fault not built yet is listed under a key without
+       a colon.
+     - the pending list that ``make test`` prints
+   * - 37
+     - CI took 216.4 CPU minutes, past the 170 allowed.
+     - breaks the CI budget
+     - COST
+     - the timed clean-clone CI run in the README
