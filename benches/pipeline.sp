@@ -38,6 +38,22 @@ alter @vin[pwl] = points
 set xtrtol=10
 tran 1n 1680n
 
+* cost
+* rusage writes its line to a file, and the line is read back because the control language
+* has no other way to its figures. The cost is printed without an equals sign so that it is
+* logged and never judged.
+rusage trantime > cost.txt
+rusage tranpoints rejected traniter
+fopen accounting cost.txt
+fread accounting_line $accounting
+fclose $accounting
+strstr equals_at "$accounting_line" "= "
+let number_at = $equals_at + 2
+strslice transient_seconds "$accounting_line" $&number_at 24
+let simulated_us = 1e6*time[length(time) - 1]
+let cpu_per_us = $transient_seconds / simulated_us
+echo "cost $transient_seconds CPU s of transient for $&simulated_us us, $&cpu_per_us CPU s per simulated us"
+
 * reads, 1 ns before the end of each transfer
 * linearize puts a point on every nanosecond, so a read is an index. meas would round
 * each read to seven digits, which is 1 uV at out.
