@@ -22,6 +22,16 @@ def pipeline(text):
             "inl_pct": inl_percent(levels, reads)}
 
 
+def power(text):
+    """Worst read-back error of cells 1 to 3, which the square leaves at 1.6 V, 2.6 V and 1.6 V."""
+    rows = tagged_rows(text, "sample", 3)
+    expect(rows, 3, "power")
+    if [row[0] for row in rows] != [1, 2, 3]:
+        raise MeasureError("power: the reads are not cells 1 to 3 in order")
+    levels, reads = [row[1] for row in rows], [row[2] for row in rows]
+    return {"read_error_mv": 1000 * two_point_error(levels, reads)}
+
+
 def pedestal(text):
     """Spread of one level in every cell, referred to the written level by the channel's mean gain.
 
@@ -75,7 +85,7 @@ def kickback(text):
     return figures
 
 
-BENCHES = {"pipeline": pipeline, "pedestal": pedestal, "droop": droop, "kickback": kickback}
+BENCHES = {"pipeline": pipeline, "power": power, "pedestal": pedestal, "droop": droop, "kickback": kickback}
 
 
 def main(argv):

@@ -45,7 +45,7 @@ Vrst d_rst 0 pulse({vddl} 0 65n 0.2n 0.2n 84.8n 100n)
 
 .control
 set num_threads=1
-save vdda vddl i(Vdda) i(Vddl)
+save vdda vddl i(Vdda) i(Vddl) v(out)
 tran 1n 500n
 let analog_power = -v(vdda) * i(Vdda)
 let logic_power = -v(vddl) * i(Vddl)
@@ -57,5 +57,21 @@ let total = analog_mw + logic_mw
 echo "analog_mw = $&analog_mw"
 echo "logic_mw = $&logic_mw"
 echo "total_mw = $&total"
+
+* reads of cells 1 to 3, 1 ns before the end of each transfer
+* The square leaves 2.6 V in the even cells and 1.6 V in the odd ones, so a read that
+* lands on a neighbour's cell is off by the full scale. Cell 0 is left out because its
+* read pointer rises as its write pointer falls, so its read switch closes before the
+* write switch has opened, and at tt its read sits 30 mV below cell 2's. linearize puts a
+* point on every nanosecond, so a read is an index.
+linearize v(out)
+echo "cell, level and read"
+let cell = 1
+foreach level 1.6 2.6 1.6
+  let index = 149 + 100*cell
+  let read = v(out)[$&index]
+  echo "sample $&cell $level $&read"
+  let cell = cell + 1
+end
 .endc
 .end

@@ -50,6 +50,39 @@ class Pipeline(unittest.TestCase):
                 post.pipeline(text)
 
 
+def power_log(held=(1.6, 2.6, 1.6), cells=(1, 2, 3)):
+    """Cell k is written 2.6 V or 1.6 V by the square and reads what it holds, held[k]."""
+    lines = ["cell, level and read"]
+    for cell, value in zip(cells, held):
+        level = 2.6 if cell % 2 == 0 else 1.6
+        lines.append(f"sample {cell} {level} {1.6 - 0.8 * (value - 1.6):.6f}")
+    return "\n".join(lines) + "\n"
+
+
+class Power(unittest.TestCase):
+    def test_clean(self):
+        self.assertLess(post.power(power_log())["read_error_mv"], 0.01)
+
+    def test_neighbour_read(self):
+        error = post.power(power_log(held=(1.6, 2.6, 2.6)))["read_error_mv"]
+        self.assertAlmostEqual(error, 1000.0, delta=0.1)
+
+    def test_one_cell_off_by_3_mv(self):
+        for shift in (0.003, -0.003):
+            error = post.power(power_log(held=(1.6, 2.6, 1.6 + shift)))["read_error_mv"]
+            self.assertAlmostEqual(error, 3.0, delta=0.01)
+
+    def test_cells_out_of_order(self):
+        with self.assertRaises(MeasureError):
+            post.power(power_log(cells=(2, 1, 3)))
+
+    def test_missing_or_garbled(self):
+        for text in ("", "\n".join(power_log().splitlines()[:-1]),
+                     power_log().replace("sample 2 ", "sample 2 x "), power_log().replace("sample 2", "sample")):
+            with self.assertRaises(MeasureError):
+                post.power(text)
+
+
 def pedestal_log(offsets, gain=0.8):
     """Cell k reads 1 V * gain below its baseline, shifted by offsets[k] of written level."""
     lines = []
