@@ -36,7 +36,10 @@ alter @vin[pwl] = points
 
 * ngspice drops trtol to 1 for a deck with XSPICE devices unless xtrtol says otherwise
 set xtrtol=10
-tran 1n 1680n
+
+* The run stops at 1664 ns, where the last transfer ends, because the edges that follow
+* it cost about 100 timepoints and change no read.
+tran 1n 1664n
 
 * cost
 * rusage writes its line to a file, and the line is read back because the control language
