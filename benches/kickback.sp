@@ -38,7 +38,10 @@ Vrst d_rst 0 pwl(
 .control
 set num_threads=1
 save v(out)
-tran 1n 455n
+
+* Each pass stops at 450 ns, where the last transfer ends, because the edges that follow
+* it cost timepoints and change no read.
+tran 1n 450n
 
 * reads
 * The shift is formed here, in uV, because six printed digits of a 2 V node resolve only
@@ -48,7 +51,7 @@ linearize v(out)
 set quiet_plot = $curplot
 alterparam kick=1
 reset
-tran 1n 455n
+tran 1n 450n
 linearize v(out)
 echo "level, read with a quiet logic supply, and the read with the square minus it in uV"
 let cell = 0
@@ -67,7 +70,7 @@ if supply_pass > 0
   alterparam kick=0
   reset
   alter @vdda[pulse] = [ $&supply_low $&supply_high 7.5n 0.5n 0.5n 12n 25n 6 ]
-  tran 1n 455n
+  tran 1n 450n
   linearize v(out)
   echo "level, read with quiet supplies, and the read with the analog supply square minus it in uV"
   let cell = 0
