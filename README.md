@@ -135,6 +135,73 @@ every shifter's latch in a 5 ns cut did not spare the operating point its
 dynamic gmin stepping, about 1,200 Newton iterations in every whole-channel
 run.
 
+The pipeline deck prints its own cost after the transient, from ngspice's
+`rusage`: the timepoints, the rejected ones and the Newton iterations, then a
+line `cost ... CPU s of transient for ... us, ... CPU s per simulated us`. The
+line has no equals sign, so signoff keeps it in run.log and judges nothing by
+it, and the pipeline's rows are the same four. The count leaves out the
+operating point, about 1,540 iterations and 21 CPU s more (run folder
+/work/runs/cost/diag400). On the extracted row at tt with the sequencer in
+d_cosim, the deck of commit 2e3d408 took 391.7 CPU s for 1.68 us, 233.1 CPU s
+per simulated us, over 7,673 timepoints (1,841 rejected) and 28,876 iterations
+(`signoff sim`, run folder /work/runs/cost/ref_tt). Run again by hand it took
+367.3 s for the same counts and reads, and 400 ns cuts with the same counts
+took from 116 to 157 s, so on this shared machine CPU time moves by up to a
+quarter between identical runs. We judge a change by its iterations and its
+reads, and quote CPU time beside them. The deck of commit be18d6b, which stops
+at 1664 ns, took 341.1 CPU s for 1.664 us, 205.0 CPU s per simulated us, over
+7,567 timepoints (1,814 rejected) and 28,475 iterations, and printed the same
+16 reads (`signoff sim` at tt, run folder /work/runs/cost/after_tt). Of its 13%
+less CPU time, 1.4% is work saved and the rest is the machine.
+
+Timepoints come in bursts of 30 to 60 after each pointer, precharge and reset
+edge, while the pointer buffer, its shifter and the switch lines swing. Between
+bursts the step sits at the 1 ns maximum (the accepted timepoints of a 400 ns
+cut at tt, run folder /work/runs/cost/diag400). The clock's digital events add
+no timepoints, and the request edges at 10 and 20 ns add about ten each. The
+cost is therefore set by the sequencer's edges, about ten bursts in every 100
+ns while the writes run, and by how the shifters switch. Every trial below ran
+at tt on a copy of the pipeline deck, the 400 ns ones beside an unchanged 400
+ns cut, and its reads were printed to ten digits. A change may move the 16
+reads by 20 uV in total.
+
+| Change | Timepoints | Iterations | CPU s | Read shift, sum | Kept |
+|---|---|---|---|---|---|
+| stop at 1664 ns, where the last transfer ends | 7,567 (7,673) | 28,475 (28,876) | 383.7 (367.3) | 0 | yes |
+| 400 ns cut, abstol 1e-10 | 2,928 (2,922) | 11,400 (11,397) | 157.4 (156.7) | 75 uV over 3 reads | no |
+| 400 ns cut, vntol 1e-5 | 2,926 | 11,290 | 145.7 | 221 uV over 3 reads | no |
+| 400 ns cut, largest step 1.4 ns | 2,911 | 11,552 | 141.8 | 315 uV over 3 reads | no |
+| 400 ns cut, maxord 3 | 2,922 | 11,397 | 147.2 | 0 | no, no effect |
+| 400 ns cut, minbreak 0.25 ns | 2,922 | 11,397 | 116.0 | 0 | no, no effect |
+
+The reference of each row is in parentheses. The runs are in
+/work/runs/cost/full_ref, full_stop and cut_* beside it. Every setting that
+changed the timepoints or the Newton iterations moved the reads by far more
+than 20 uV, so at reltol 1e-3 a read depends on its step sequence at that
+level. For the operating point alone (run folders op_*), noopiter took 1,441
+iterations, gminfactor 100 took 1,342 and source stepping (gminsteps 0) 1,795,
+against 1,542. That would save at most 3 CPU s a run, and no corner but tt was
+tried, so none was kept.
+
+The kickback deck stops each of its three passes at 450 ns in the same way,
+where its last transfer ends. At tt its passes took 19,455 Newton iterations
+against 20,427 before (4.8% less), and it printed the same reads, shifts and
+figures, 0.0210 mV and 0.532 mV (`signoff sim` run folders
+/work/runs/cost/kickback_ref_tt and kickback_trim_tt, counts from copies run by
+hand in kick_count_ref and kick_count_trim). No file that the whole-channel
+benches share was changed.
+
+The crossed read pointers fault is caught by the power bench, which runs at tt
+alone. Its square leaves 1.6 V and 2.6 V in neighbouring cells, and the deck
+reads cells 1 to 3 back (row power_read_back, with the pattern test's 10 mV).
+Cell 0 is left out because its read switch closes as its write switch opens,
+and at tt its read sat 30 mV below cell 2's at out (run folder
+/work/runs/cost/power_tt, which read cells 0 to 3). At tt the clean design
+gives 0.119 mV and power stays at 5.037 mW (run folder
+/work/runs/cost/power_tt2), and with the fault applied to a scratch copy cell 3
+reads cell 4 and the row gives 999.98 mV (/work/runs/cost/power_fault_tt). A
+power run took 203 s of wall time against 416 s for the pipeline run at tt.
+
 ## Getting started
 
 The project needs `signoff`, the sign-off command installed on the design
