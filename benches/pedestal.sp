@@ -10,7 +10,10 @@ Vin vin_source 0 {level}
 .control
 set num_threads=1
 save v(out)
-tran 1n 1680n
+
+* The run stops at 1675 ns, where the last transfer ends, because the edges that follow it
+* cost timepoints and change no read.
+tran 1n 1675n
 
 * reads
 * Each read is taken against its own baseline, 1 ns before the read switch closes, for

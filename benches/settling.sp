@@ -13,7 +13,10 @@ Vrst d_rst 0 pwl(0 {vddl} 115n {vddl} 115.2n 0)
 .control
 set num_threads=1
 save v(xbench.xdut.aout)
-tran 1n 525n
+
+* The run stops at 520 ns, where the read switch opens, because the edges that follow it
+* cost timepoints and change no figure.
+tran 1n 520n
 meas tran base find v(xbench.xdut.aout) at=119n
 meas tran early find v(xbench.xdut.aout) at=199n
 meas tran final find v(xbench.xdut.aout) at=515n
