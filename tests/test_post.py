@@ -72,6 +72,11 @@ class Power(unittest.TestCase):
             error = post.power(power_log(held=(1.6, 2.6, 1.6 + shift)))["read_error_mv"]
             self.assertAlmostEqual(error, 3.0, delta=0.01)
 
+    def test_low_cell_off_by_3_mv(self):
+        # cell 1 sets the offset, so its error shows on cell 3
+        error = post.power(power_log(held=(1.603, 2.6, 1.6)))["read_error_mv"]
+        self.assertAlmostEqual(error, 3.0, delta=0.01)
+
     def test_cells_out_of_order(self):
         with self.assertRaises(MeasureError):
             post.power(power_log(cells=(2, 1, 3)))
