@@ -183,13 +183,19 @@ iterations, gminfactor 100 took 1,342 and source stepping (gminsteps 0) 1,795,
 against 1,542. That would save at most 3 CPU s a run, and no corner but tt was
 tried, so none was kept.
 
-The kickback deck stops each of its three passes at 450 ns in the same way,
-where its last transfer ends. At tt its passes took 19,455 Newton iterations
-against 20,427 before (4.8% less), and it printed the same reads, shifts and
-figures, 0.0210 mV and 0.532 mV (`signoff sim` run folders
-/work/runs/cost/kickback_ref_tt and kickback_trim_tt, counts from copies run by
-hand in kick_count_ref and kick_count_trim). No file that the whole-channel
-benches share was changed.
+Three more whole-channel decks stop in the same way where their last transfer
+ends, and each printed the same reads and figures at tt on the extracted row.
+
+| Deck | Stop | Iterations | Same figures | Run folders in /work/runs/cost |
+|---|---|---|---|---|
+| kickback, each of three passes | 450 ns (455) | 19,455 (20,427) | shift 0.0210 mV, vdda square 0.532 mV | kickback_ref_tt, kickback_trim_tt, kick_count_* |
+| pedestal, nominal sample | 1675 ns (1680) | 28,303 (28,627) | all 16 sample lines, sigma 0.110 mV by post.py | ped_count_* |
+| settling | 520 ns (525) | 3,097 (3,370) | error 0.0291 mV, and the plotted read to 519 ns | settling_ref_tt, settling_trim_tt, set_count_* |
+
+The iterations come from copies of the `signoff sim` decks run by hand with
+`rusage` (the *_count folders). The settling deck's plot for the datasheet uses
+the read up to 515 ns. No file that the whole-channel benches share was
+changed, and the power and droop decks already end at their last figure.
 
 The crossed read pointers fault is caught by the power bench, which runs at tt
 alone. Its square leaves 1.6 V and 2.6 V in neighbouring cells, and the deck
