@@ -101,24 +101,32 @@ def read_memory(text):
     return {"memory_mv_per_v": 1000 * abs(shift) / step, "shift_uv": after_full[4], "gain": gain}
 
 
+def reset_sample(run, what):
+    """rbus - vref, tail - vref and aout - rbus as reset starts to open, and aout as the read switch does.
+
+    The run is a table of one of the noise deck's weight transients. The tail and c (columns
+    tail and cf) are None where the table has no such column.
+    """
+    missing = {"time", "v(rst)", "v(rsw)", "v(aout)", "error"} - set(run)
+    if missing:
+        raise MeasureError(f"{what}: no column {', '.join(sorted(missing))}")
+    opens = falling_start(run["time"], run["v(rst)"])
+    ends = falling_start(run["time"], run["v(rsw)"])
+    if ends <= opens:
+        raise MeasureError(f"{what}: the read switch opens before reset")
+    at_open = [value_at(run["time"], run[name], opens) if name in run else None
+               for name in ("error", "tail", "cf")]
+    return (*at_open, value_at(run["time"], run["v(aout)"], ends))
+
+
 def reset_weight(plus, minus):
     """aout's final change per volt that reset leaves on rbus against vref, with its sign turned.
 
     Each run is a table of the noise deck's transient with an error of its own sign. The error
     is read where reset starts to open and aout where the read switch starts to open.
     """
-    samples = []
-    for run in (plus, minus):
-        missing = {"time", "v(rst)", "v(rsw)", "v(aout)", "error"} - set(run)
-        if missing:
-            raise MeasureError(f"reset weight: no column {', '.join(sorted(missing))}")
-        opens = falling_start(run["time"], run["v(rst)"])
-        ends = falling_start(run["time"], run["v(rsw)"])
-        if ends <= opens:
-            raise MeasureError("reset weight: the read switch opens before reset")
-        samples.append((value_at(run["time"], run["error"], opens),
-                        value_at(run["time"], run["v(aout)"], ends)))
-    (error_plus, aout_plus), (error_minus, aout_minus) = samples
+    (error_plus, _, _, aout_plus), (error_minus, _, _, aout_minus) = (
+        reset_sample(run, "reset weight") for run in (plus, minus))
     if error_plus == error_minus:
         raise MeasureError("reset weight: both runs leave the same error on rbus")
     weight = (aout_minus - aout_plus) / (error_plus - error_minus)
@@ -127,44 +135,120 @@ def reset_weight(plus, minus):
     return weight
 
 
-def stored_noise(cf, bus, difference, weight):
-    """Rms of c - w a from the rms of c, of a and of c - a."""
-    slack = 1e-5 * (cf + bus)
-    if not abs(cf - bus) - slack <= difference <= cf + bus + slack:
-        raise MeasureError(f"reset noise: c - a of {difference:g} V cannot come from c {cf:g} and a {bus:g} V")
-    variance = (1 - weight) * cf ** 2 + weight * (weight - 1) * bus ** 2 + weight * difference ** 2
+def reset_weights(error_plus, error_minus, tail_plus, tail_minus):
+    """Weights w_r and w_t per volt of rbus and of the tail in c - w_r r - w_t t, what reset stores.
+
+    The first pair of runs moves rbus (and the tail with it), the second the tail. In each
+    pair, aout's change at the end less c's change where reset opens is -(w_r dr + w_t dt),
+    with dr and dt the changes of rbus and the tail there, so the two pairs give two
+    equations. Vref holds still as reset opens, so rbus and the tail are read against it.
+    The pairs must move rbus and the tail in directions 0.1 rad or more apart.
+    """
+    rows = []
+    for what, plus, minus in (("reset weights, error pair", error_plus, error_minus),
+                              ("reset weights, tail pair", tail_plus, tail_minus)):
+        samples = [reset_sample(run, what) for run in (plus, minus)]
+        if any(value is None for sample in samples for value in sample):
+            raise MeasureError(f"{what}: no tail or cf column")
+        (r_plus, t_plus, c_plus, end_plus), (r_minus, t_minus, c_minus, end_minus) = samples
+        rows.append((r_plus - r_minus, t_plus - t_minus, (end_plus - end_minus) - (c_plus - c_minus)))
+    (dr1, dt1, stored1), (dr2, dt2, stored2) = rows
+    determinant = dr1 * dt2 - dt1 * dr2
+    lengths = math.hypot(dr1, dt1) * math.hypot(dr2, dt2)
+    if lengths == 0 or abs(determinant) < math.sin(0.1) * lengths:
+        raise MeasureError("reset weights: the two pairs move rbus and the tail alike, or not at all")
+    weight_bus = -(stored1 * dt2 - stored2 * dt1) / determinant
+    weight_tail = -(dr1 * stored2 - dr2 * stored1) / determinant
+    if weight_bus <= 0:
+        raise MeasureError(f"reset weights: {weight_bus:g} per volt of rbus, "
+                           "so the transfer did not move it onto Cf")
+    return weight_bus, weight_tail
+
+
+RESET_NODES = ("rbus", "aout", "tail")
+
+
+def reset_covariance(rms):
+    """Covariance of rbus, aout and the tail, in that order, from the rms of each and of their differences.
+
+    rms maps "rbus", "aout", "tail", "aout-rbus", "rbus-tail" and "aout-tail" to V rms. Each
+    difference must lie within the triangle of its two nodes, and the three together must fit
+    one covariance: their correlations leave a determinant of -1e-4 or more.
+    """
+    for node in RESET_NODES:
+        if rms[node] <= 0:
+            raise MeasureError(f"reset noise: {node} without noise")
+    matrix = [[rms[node] ** 2 if node == other else None for other in RESET_NODES] for node in RESET_NODES]
+    for first, second in (("aout", "rbus"), ("rbus", "tail"), ("aout", "tail")):
+        x, y, difference = rms[first], rms[second], rms[f"{first}-{second}"]
+        slack = 1e-5 * (x + y)
+        if not abs(x - y) - slack <= difference <= x + y + slack:
+            raise MeasureError(f"reset noise: {first} - {second} of {difference:g} V cannot come from "
+                               f"{x:g} and {y:g} V")
+        i, j = RESET_NODES.index(first), RESET_NODES.index(second)
+        matrix[i][j] = matrix[j][i] = (x ** 2 + y ** 2 - difference ** 2) / 2
+    r01 = matrix[0][1] / (rms["rbus"] * rms["aout"])
+    r02 = matrix[0][2] / (rms["rbus"] * rms["tail"])
+    r12 = matrix[1][2] / (rms["aout"] * rms["tail"])
+    if 1 - r01 ** 2 - r02 ** 2 - r12 ** 2 + 2 * r01 * r02 * r12 < -1e-4:
+        raise MeasureError("reset noise: rbus, aout, the tail and their differences fit no covariance")
+    return matrix
+
+
+def stored_noise(covariance, weight_bus, weight_tail):
+    """Rms of c - w_r r - w_t t = aout - (1 + w_r) rbus - w_t tail, from reset_covariance's matrix."""
+    weights = (-(1 + weight_bus), 1.0, -weight_tail)
+    variance = sum(weights[i] * covariance[i][j] * weights[j] for i in range(3) for j in range(3))
     return math.sqrt(max(variance, 0.0))
 
 
-def noise(text, plus, minus):
-    """Read noise with the reset sample weighed by the transient, and the bench resistors' share.
+NOISE_PARTS = ("write", "rbus", "aout", "tail", "aout-rbus", "rbus-tail", "aout-tail", "transfer")
 
-    Each 'noise' line holds the fixture setting, the write part, c, a, c - a and the transfer
-    part in V rms. c, a and c - a are at aout and are referred to the written level by cell_aout.
+
+def noise_parts(text):
+    """Each 'noise_NAME' line's rms without the bench's resistors and with them, in V.
+
+    Each line holds the total with the resistors noisy and the resistors' own part of it.
+    """
+    silent, noisy = {}, {}
+    for name in NOISE_PARTS:
+        rows = tagged_rows(text, f"noise_{name}", 2)
+        expect(rows, 1, f"noise_{name}")
+        total, fixture = rows[0]
+        if not 0 <= fixture <= total:
+            raise MeasureError(f"noise_{name}: the resistors' part {fixture:g} V "
+                               f"is not within the total {total:g} V")
+        silent[name], noisy[name] = math.sqrt(total ** 2 - fixture ** 2), total
+    return silent, noisy
+
+
+def noise(text, plus, minus, tail_plus, tail_minus):
+    """Read noise with the reset sample weighed by the transients, and the bench resistors' share.
+
+    The reset share is c - w_r r - w_t t referred to the written level by cell_aout. reset_weight,
+    the one weight per volt of rbus - vref that the error pair alone gives, is printed as before.
     """
     gains = tagged_rows(text, "cell_aout", 1)
     expect(gains, 1, "cell_aout")
     cell_aout = gains[0][0]
     if cell_aout <= 0:
         raise MeasureError(f"noise: cell_aout {cell_aout:g}")
-    rows = tagged_rows(text, "noise", 6)
-    expect(rows, 2, "noise")
-    if [row[0] for row in rows] != [0, 1]:
-        raise MeasureError("noise: the rows are not fixture settings 0 and 1")
     weight = reset_weight(plus, minus)
+    weight_bus, weight_tail = reset_weights(plus, minus, tail_plus, tail_minus)
     resets, totals = [], []
-    for _, write, cf, bus, difference, transfer in rows:
-        resets.append(stored_noise(cf, bus, difference, weight) / cell_aout)
-        totals.append(math.sqrt(write ** 2 + resets[-1] ** 2 + transfer ** 2))
+    for parts in noise_parts(text):
+        resets.append(stored_noise(reset_covariance(parts), weight_bus, weight_tail) / cell_aout)
+        totals.append(math.sqrt(parts["write"] ** 2 + resets[-1] ** 2 + parts["transfer"] ** 2))
     if totals[1] < totals[0]:
         raise MeasureError("noise: the bench's resistors lowered the noise")
-    return {"reset_weight": weight, "reset_uv": 1e6 * resets[0],
-            "fixture_uv": 1e6 * math.sqrt(totals[1] ** 2 - totals[0] ** 2),
+    return {"reset_weight": weight, "reset_bus_weight": weight_bus, "reset_tail_weight": weight_tail,
+            "reset_uv": 1e6 * resets[0], "fixture_uv": 1e6 * math.sqrt(totals[1] ** 2 - totals[0] ** 2),
             "read_noise_uv": 1e6 * totals[0]}
 
 
 def noise_run(folder):
-    tables = [table((folder / f"reset_weight_{sign}.txt").read_text()) for sign in ("1", "-1")]
+    tables = [table((folder / f"reset_{kind}_{sign}.txt").read_text())
+              for kind in ("weight", "tail") for sign in ("1", "-1")]
     return noise((folder / "run.log").read_text(), *tables)
 
 

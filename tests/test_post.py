@@ -195,14 +195,15 @@ class AnalogSupply(unittest.TestCase):
             post.kickback(text.replace("supply 2.6 ", "supply 2.6 x "))
 
 
-def weight_run(error, weight=0.5, aout_end=1.2):
+def weight_run(error, weight=0.5, aout_end=1.2, tail=0.0, tail_weight=0.0, cf=0.0003):
     """A weight transient on a 0.1 ns grid: reset opens at 30 ns, the transfer runs from 40 to 120 ns.
 
-    rbus - vref holds error in reset, and from 30.2 ns the reset edge takes it to 1.5 error - 20 mV.
-    aout follows rbus in reset and ends the transfer weight * error below aout_end. From 120.2 ns
-    the read switch's own edge moves aout by 50 times the error more.
+    rbus - vref holds error, the tail tail and aout - rbus cf in reset, and from 30.2 ns the reset
+    edge moves each of them further. aout follows rbus in reset and ends the transfer at
+    aout_end + cf - weight * error - tail_weight * tail. From 120.2 ns the read switch's own edge
+    moves aout by 50 times the error more.
     """
-    rows = ["time v(rst) v(rsw) v(aout) error"]
+    rows = ["time v(rst) v(rsw) v(aout) error tail cf"]
     for step in range(1260):
         reset = 3.3 if step <= 300 else max(0.0, 3.3 * (310 - step) / 10)
         transfer = 0.0 if step <= 400 else min(3.3, 3.3 * (step - 400) / 10)
@@ -210,19 +211,62 @@ def weight_run(error, weight=0.5, aout_end=1.2):
             transfer = max(0.0, 3.3 * (1210 - step) / 10)
         kick = min(1.0, max(0.0, (step - 302) / 8))
         on_rbus = error + kick * (0.5 * error - 0.02)
-        aout = 1.6 + on_rbus
+        on_tail = tail + kick * (0.3 * tail + 0.01)
+        on_cf = cf + kick * (2 * cf + 0.001)
+        aout = 1.6 + on_rbus + on_cf
         if step >= 500:
-            on_rbus, aout = 0.0003, aout_end - weight * error
+            on_rbus, on_tail, on_cf = 0.0003, 0.0002, 0.0001
+            aout = aout_end + cf - weight * error - tail_weight * tail
             aout -= 50 * error * min(1.0, max(0.0, (step - 1202) / 8))
-        rows.append(f"{step * 1e-10:.6e} {reset:.9f} {transfer:.9f} {aout:.12f} {on_rbus:.12f}")
+        rows.append(f"{step * 1e-10:.6e} {reset:.9f} {transfer:.9f} {aout:.12f} {on_rbus:.12f} "
+                    f"{on_tail:.12f} {on_cf:.12f}")
     return "\n".join(rows) + "\n"
 
 
-def noise_log(cell_aout=0.8, rows=((0, 200e-6, 80e-6, 150e-6, 170e-6, 210e-6),
-                                  (1, 200e-6, 80e-6, 250e-6, 262.488e-6, 220e-6))):
-    lines = ["read_gain = 0.8", "rbus_to_cf = 0.37", f"cell_aout {cell_aout}"]
-    lines += ["noise " + " ".join(f"{value:g}" for value in row) for row in rows]
+# the noise of rbus, aout and the tail in reset as the parts of four independent sources (V rms
+# at each node), and the resistors' parts as a fifth
+RESET_SOURCES = {"rbus": (100e-6, 40e-6, 0.0, 0.0), "aout": (100e-6, 0.0, 60e-6, 0.0),
+                 "tail": (30e-6, 50e-6, 0.0, 120e-6)}
+RESET_FIXTURE = {"rbus": 30e-6, "aout": 30e-6, "tail": 25e-6}
+
+
+def node_rms(sources):
+    """The rms of each node and of each difference that the noise deck runs, from their sources."""
+    rms = {}
+    for first, second in (("rbus", None), ("aout", None), ("tail", None), ("aout", "rbus"),
+                          ("rbus", "tail"), ("aout", "tail")):
+        parts = sources[first] if second is None else [x - y for x, y in zip(sources[first], sources[second])]
+        rms[first if second is None else f"{first}-{second}"] = math.sqrt(sum(part ** 2 for part in parts))
+    return rms
+
+
+def combination_rms(sources, weight_bus, weight_tail):
+    """Rms of aout - (1 + w_r) rbus - w_t tail, straight from the sources."""
+    return math.sqrt(sum((a - (1 + weight_bus) * r - weight_tail * t) ** 2
+                         for r, a, t in zip(sources["rbus"], sources["aout"], sources["tail"])))
+
+
+def noise_log(cell_aout=0.8, write=(200e-6, 40e-6), transfer=(210e-6, 50e-6), sources=RESET_SOURCES,
+              fixture=RESET_FIXTURE):
+    """A noise deck log: each line holds the total with the resistors noisy and their part of it."""
+    silent = node_rms(sources)
+    with_fixture = {name: values + (fixture[name],) for name, values in sources.items()}
+    noisy = node_rms(with_fixture)
+    lines = ["read_gain = 0.8", "rbus_to_cf = 0.37", f"cell_aout {cell_aout}",
+             f"noise_write {math.hypot(*write):.9g} {write[1]:.9g}"]
+    for name in silent:
+        lines.append(f"noise_{name} {noisy[name]:.9g} {math.sqrt(noisy[name] ** 2 - silent[name] ** 2):.9g}")
+    lines.append(f"noise_transfer {math.hypot(*transfer):.9g} {transfer[1]:.9g}")
     return "\n".join(lines) + "\n"
+
+
+def weight_pairs(weight_bus=0.63, weight_tail=-0.3, cf_slope=0.0):
+    """The error pair (rbus +-5 mV, the tail following by half) and the tail pair (the tail -+5 mV)."""
+    runs = []
+    for bus, tail in ((0.005, 0.0025), (-0.005, -0.0025), (0.00002, -0.005), (-0.00002, 0.005)):
+        runs.append(table(weight_run(bus, weight_bus, tail=tail, tail_weight=weight_tail,
+                                     cf=0.0003 + cf_slope * (bus + tail))))
+    return runs
 
 
 class ResetWeight(unittest.TestCase):
@@ -264,72 +308,178 @@ class ResetWeight(unittest.TestCase):
         with self.assertRaises(MeasureError):
             post.reset_weight(plus, minus)
 
+    def test_error_pair_folds_the_tail_in(self):
+        # the tail follows rbus by half, so one weight reads 0.63 - 0.3 / 2
+        plus, minus, _, _ = weight_pairs()
+        self.assertAlmostEqual(post.reset_weight(plus, minus), 0.48, delta=1e-6)
+
+
+class ResetWeights(unittest.TestCase):
+    def test_known_weights(self):
+        weights = post.reset_weights(*weight_pairs())
+        self.assertAlmostEqual(weights[0], 0.63, delta=1e-6)
+        self.assertAlmostEqual(weights[1], -0.3, delta=1e-6)
+
+    def test_tail_of_no_weight(self):
+        weights = post.reset_weights(*weight_pairs(weight_tail=0.0))
+        self.assertAlmostEqual(weights[0], 0.63, delta=1e-6)
+        self.assertAlmostEqual(weights[1], 0.0, delta=1e-6)
+
+    def test_c_that_moves_with_the_errors_is_taken_out(self):
+        # aout ends c's own change away as well, which is stored as c and is no part of either weight
+        weights = post.reset_weights(*weight_pairs(cf_slope=0.2))
+        self.assertAlmostEqual(weights[0], 0.63, delta=1e-6)
+        self.assertAlmostEqual(weights[1], -0.3, delta=1e-6)
+
+    def test_either_order_and_either_sign(self):
+        plus, minus, tail_plus, tail_minus = weight_pairs()
+        for runs in ((minus, plus, tail_plus, tail_minus), (plus, minus, tail_minus, tail_plus)):
+            weights = post.reset_weights(*runs)
+            self.assertAlmostEqual(weights[0], 0.63, delta=1e-6)
+            self.assertAlmostEqual(weights[1], -0.3, delta=1e-6)
+
+    def test_pairs_that_move_alike_fail(self):
+        plus, minus, _, _ = weight_pairs()
+        tail_plus, tail_minus = (table(weight_run(bus, 0.63, tail=tail, tail_weight=-0.3))
+                                 for bus, tail in ((0.004, 0.0021), (-0.004, -0.0021)))
+        with self.assertRaises(MeasureError):
+            post.reset_weights(plus, minus, tail_plus, tail_minus)
+
+    def test_pair_that_moves_nothing_fails(self):
+        plus, minus, tail_plus, _ = weight_pairs()
+        with self.assertRaises(MeasureError):
+            post.reset_weights(plus, minus, tail_plus, tail_plus)
+
+    def test_rbus_weight_that_is_not_positive_fails(self):
+        with self.assertRaises(MeasureError):
+            post.reset_weights(*weight_pairs(weight_bus=-0.1))
+
+    def test_missing_tail_column(self):
+        runs = weight_pairs()
+        del runs[2]["tail"]
+        with self.assertRaises(MeasureError):
+            post.reset_weights(*runs)
+
 
 class StoredNoise(unittest.TestCase):
-    def test_ends(self):
-        self.assertAlmostEqual(post.stored_noise(3, 4, 6, 0), 3)
-        self.assertAlmostEqual(post.stored_noise(3, 4, 6, 1), 6)
+    def stored(self, sources, weight_bus, weight_tail):
+        return post.stored_noise(post.reset_covariance(node_rms(sources)), weight_bus, weight_tail)
 
-    def test_uncorrelated(self):
-        # c and a independent: c - a has 5, and c - a/2 has sqrt(9 + 4)
-        self.assertAlmostEqual(post.stored_noise(3, 4, 5, 0.5), math.sqrt(13))
+    def test_correlated_sources(self):
+        for weight_bus, weight_tail in ((0.63, -0.3), (0.48, 0.0), (0.0, 0.0), (1.0, 0.5)):
+            self.assertAlmostEqual(self.stored(RESET_SOURCES, weight_bus, weight_tail),
+                                   combination_rms(RESET_SOURCES, weight_bus, weight_tail), delta=1e-12)
 
-    def test_correlated(self):
-        # c = a / 2: c - a has half of a, and c - a/2 has none
-        self.assertAlmostEqual(post.stored_noise(2, 4, 2, 0.5), 0, delta=1e-9)
+    def test_independent_nodes(self):
+        sources = {"rbus": (3.0, 0.0, 0.0), "aout": (0.0, 4.0, 0.0), "tail": (0.0, 0.0, 2.0)}
+        self.assertAlmostEqual(self.stored(sources, 0.5, -0.5), math.sqrt(2.25 * 9 + 16 + 0.25 * 4))
 
-    def test_inconsistent_fails(self):
+    def test_combination_that_cancels(self):
+        # aout = 1.63 rbus - 0.3 tail, so nothing is stored
+        sources = {"rbus": (1.0, 2.0), "tail": (3.0, -1.0)}
+        sources["aout"] = tuple(1.63 * r - 0.3 * t for r, t in zip(sources["rbus"], sources["tail"]))
+        self.assertAlmostEqual(self.stored(sources, 0.63, -0.3), 0.0, delta=1e-7)
+
+    def test_covariance(self):
+        matrix = post.reset_covariance(node_rms(RESET_SOURCES))
+        nodes = ("rbus", "aout", "tail")
+        for i, first in enumerate(nodes):
+            for j, second in enumerate(nodes):
+                expected = sum(x * y for x, y in zip(RESET_SOURCES[first], RESET_SOURCES[second]))
+                self.assertAlmostEqual(matrix[i][j], expected, delta=1e-20)
+
+    def test_difference_outside_the_triangle_fails(self):
         for difference in (0.5, 7.5):
+            rms = {"rbus": 3.0, "aout": 4.0, "tail": 2.0, "aout-rbus": difference, "rbus-tail": 3.0,
+                   "aout-tail": 4.0}
             with self.assertRaises(MeasureError):
-                post.stored_noise(3, 4, difference, 0.5)
+                post.reset_covariance(rms)
+
+    def test_no_covariance_fits(self):
+        # each pair alone is possible, at correlation -0.98, but not all three at once
+        difference = math.sqrt(2 * 1.98)
+        rms = {"rbus": 1.0, "aout": 1.0, "tail": 1.0, "aout-rbus": difference, "rbus-tail": difference,
+               "aout-tail": difference}
+        with self.assertRaises(MeasureError):
+            post.reset_covariance(rms)
+
+    def test_node_without_noise_fails(self):
+        rms = node_rms(RESET_SOURCES)
+        rms["tail"] = 0.0
+        with self.assertRaises(MeasureError):
+            post.reset_covariance(rms)
+
+
+class NoiseParts(unittest.TestCase):
+    def test_resistors_taken_out(self):
+        silent, noisy = post.noise_parts(noise_log())
+        self.assertAlmostEqual(silent["write"], 200e-6, delta=1e-12)
+        self.assertAlmostEqual(noisy["write"], math.hypot(200e-6, 40e-6), delta=1e-12)
+        self.assertAlmostEqual(silent["aout-tail"], node_rms(RESET_SOURCES)["aout-tail"], delta=1e-12)
+
+    def test_resistors_above_the_total_fail(self):
+        text = noise_log().replace("noise_write 0.000203960781 4e-05", "noise_write 0.000203960781 0.00021")
+        with self.assertRaises(MeasureError):
+            post.noise_parts(text)
+
+    def test_missing_or_repeated_line_fails(self):
+        good = noise_log()
+        line = next(line for line in good.splitlines() if line.startswith("noise_rbus-tail "))
+        for text in (good.replace(line, ""), good + line + "\n"):
+            with self.assertRaises(MeasureError):
+                post.noise_parts(text)
 
 
 class Noise(unittest.TestCase):
-    def runs(self, weight=0.5):
-        return [table(weight_run(error, weight)) for error in (0.005, -0.005)]
+    def expected(self, cell_aout=0.8, weight_bus=0.63, weight_tail=-0.3):
+        reset = combination_rms(RESET_SOURCES, weight_bus, weight_tail) / cell_aout
+        with_fixture = {name: values + (RESET_FIXTURE[name],) for name, values in RESET_SOURCES.items()}
+        reset_noisy = combination_rms(with_fixture, weight_bus, weight_tail) / cell_aout
+        silent = math.sqrt(200e-6 ** 2 + reset ** 2 + 210e-6 ** 2)
+        noisy = math.sqrt(200e-6 ** 2 + 40e-6 ** 2 + reset_noisy ** 2 + 210e-6 ** 2 + 50e-6 ** 2)
+        return 1e6 * reset, 1e6 * math.sqrt(noisy ** 2 - silent ** 2), 1e6 * silent
 
     def test_known_figures(self):
-        # c and a independent: 109.659 uV at aout with a weight of 0.5, so 137.074 uV of written
-        # level, and with the resistors a is 250 uV, so the stored noise is 148.408 / 0.8 uV
-        figures = post.noise(noise_log(), *self.runs())
-        self.assertAlmostEqual(figures["reset_weight"], 0.5, delta=1e-6)
-        self.assertAlmostEqual(figures["reset_uv"], 137.074, delta=0.01)
-        self.assertAlmostEqual(figures["read_noise_uv"], 320.764, delta=0.01)
-        self.assertAlmostEqual(figures["fixture_uv"], 141.156, delta=0.01)
+        figures = post.noise(noise_log(), *weight_pairs())
+        reset, fixture, total = self.expected()
+        self.assertAlmostEqual(figures["reset_weight"], 0.48, delta=1e-6)
+        self.assertAlmostEqual(figures["reset_bus_weight"], 0.63, delta=1e-6)
+        self.assertAlmostEqual(figures["reset_tail_weight"], -0.3, delta=1e-6)
+        self.assertAlmostEqual(figures["reset_uv"], reset, delta=0.001)
+        self.assertAlmostEqual(figures["fixture_uv"], fixture, delta=0.001)
+        self.assertAlmostEqual(figures["read_noise_uv"], total, delta=0.001)
 
-    def test_weight_changes_the_reset_part(self):
-        low = post.noise(noise_log(), *self.runs(0.3))
-        high = post.noise(noise_log(), *self.runs(0.6))
-        self.assertAlmostEqual(low["reset_uv"], 1e6 * math.sqrt(6400e-12 + 0.09 * 22500e-12) / 0.8, delta=0.01)
-        self.assertAlmostEqual(high["reset_uv"], 1e6 * math.sqrt(6400e-12 + 0.36 * 22500e-12) / 0.8, delta=0.01)
+    def test_weights_change_the_reset_part(self):
+        for weight_bus, weight_tail in ((0.4, 0.0), (0.7, -0.5)):
+            figures = post.noise(noise_log(), *weight_pairs(weight_bus, weight_tail))
+            expected = self.expected(0.8, weight_bus, weight_tail)[0]
+            self.assertAlmostEqual(figures["reset_uv"], expected, delta=0.001)
 
     def test_referred_by_cell_aout(self):
-        figures = post.noise(noise_log(cell_aout=0.4), *self.runs())
-        self.assertAlmostEqual(figures["reset_uv"], 2 * 137.074, delta=0.02)
+        figures = post.noise(noise_log(cell_aout=0.4), *weight_pairs())
+        self.assertAlmostEqual(figures["reset_uv"], self.expected(cell_aout=0.4)[0], delta=0.001)
 
     def test_missing_or_garbled(self):
         good = noise_log()
-        for text in ("", good.replace("cell_aout 0.8", ""), good.replace("noise 1 ", "noise 2 "),
-                     "\n".join(good.splitlines()[:-1]), good.replace("noise 0 ", "noise 0 x "),
+        for text in ("", good.replace("cell_aout 0.8", ""), good.replace("noise_transfer ", "noise_x "),
+                     good.replace("noise_aout ", "noise_aout x "),
                      good.replace("cell_aout 0.8", "cell_aout -0.8")):
             with self.assertRaises(MeasureError):
-                post.noise(text, *self.runs())
-
-    def test_resistors_that_lower_the_noise_fail(self):
-        rows = ((0, 200e-6, 80e-6, 150e-6, 170e-6, 210e-6), (1, 190e-6, 80e-6, 150e-6, 170e-6, 210e-6))
-        with self.assertRaises(MeasureError):
-            post.noise(noise_log(rows=rows), *self.runs())
+                post.noise(text, *weight_pairs())
 
     def test_run_folder(self):
         import tempfile
         with tempfile.TemporaryDirectory() as name:
             folder = Path(name)
             (folder / "run.log").write_text(noise_log())
-            (folder / "reset_weight_1.txt").write_text(weight_run(0.005))
+            names = ("reset_weight_1.txt", "reset_weight_-1.txt", "reset_tail_1.txt", "reset_tail_-1.txt")
+            runs = [(0.005, 0.0025), (-0.005, -0.0025), (0.00002, -0.005), (-0.00002, 0.005)]
+            for file, (bus, tail) in list(zip(names, runs))[:3]:
+                (folder / file).write_text(weight_run(bus, 0.63, tail=tail, tail_weight=-0.3))
             with self.assertRaises(OSError):
                 post.noise_run(folder)
-            (folder / "reset_weight_-1.txt").write_text(weight_run(-0.005))
-            self.assertAlmostEqual(post.noise_run(folder)["read_noise_uv"], 320.764, delta=0.01)
+            (folder / names[3]).write_text(weight_run(runs[3][0], 0.63, tail=runs[3][1], tail_weight=-0.3))
+            self.assertAlmostEqual(post.noise_run(folder)["read_noise_uv"], self.expected()[2], delta=0.001)
 
 
 class RecordedRun(unittest.TestCase):
@@ -345,6 +495,17 @@ class RecordedRun(unittest.TestCase):
         figures = post.kickback(text)
         self.assertAlmostEqual(figures["shift_mv"], 0.01019, delta=0.00001)
         self.assertAlmostEqual(figures["vdda_shift_mv"], 0.6108, delta=0.0001)
+
+    def test_noise_at_tt(self):
+        # signoff sim of the noise bench at tt: the deck's lines, and its four weight tables cut
+        # to the rows around where reset and the read switch start to open
+        figures = post.noise_run(Path(__file__).parent / "cases" / "noise_tt")
+        self.assertAlmostEqual(figures["reset_weight"], 0.484973, delta=1e-6)
+        self.assertAlmostEqual(figures["reset_bus_weight"], 0.634204, delta=1e-6)
+        self.assertAlmostEqual(figures["reset_tail_weight"], -0.299867, delta=1e-6)
+        self.assertAlmostEqual(figures["reset_uv"], 153.882, delta=0.001)
+        self.assertAlmostEqual(figures["fixture_uv"], 68.6797, delta=0.0001)
+        self.assertAlmostEqual(figures["read_noise_uv"], 352.310, delta=0.001)
 
 
 class Command(unittest.TestCase):

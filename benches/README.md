@@ -15,10 +15,11 @@ Files ending in `.sp` are decks, one a bench, which `signoff/weirpipe.toml` name
 The kickback deck runs three passes: quiet supplies, the 100 mV square on vddl, and a 10 mV square
 on the Vdda source itself (`supply_square=0` leaves the third out). The stress deck drives one set of
 shifters through the stdcell buffers and a second set, whose instance names end in `_ramp`, through
-0.5 ns ramps. The noise deck runs each phase with the bench's source resistors silent and again with
-them noisy, then two transients from reset into transfer whose tables (`reset_weight_1.txt`,
-`reset_weight_-1.txt`) give the reset sample's weight. Its post script forms the reset share, the
-resistors' share and the read noise.
+0.5 ns ramps. The noise deck runs each phase once with the bench's source resistors noisy and takes
+their share from ngspice's per-device totals, then two pairs of transients from reset into transfer,
+one that moves rbus (`reset_weight_1.txt`, `reset_weight_-1.txt`) and one that moves the input pair's
+tail (`reset_tail_1.txt`, `reset_tail_-1.txt`), whose tables give the reset sample's weights. Its post
+script forms the reset share, the resistors' share and the read noise.
 
 The Python files are the decks' post scripts: `post.py` (pipeline, pedestal, droop, kickback, noise) and
 `stress.py`, with `coupling_caps.py` for the cell_row configuration's coupling bench. A whole-channel deck includes `channel.spice`, drives the logic supply (`Vddl`), vin
