@@ -431,4 +431,107 @@ move, and a third run that drew 10 uA from the tail (10.80 mV common-mode, 0.05
 mV of a) read within 0.5% of that. A trial .noise of c - 0.633 a + 0.300 t in
 reset, with t the tail's deviation, gave a reset share of 182.0 uV and 365.4 uV
 of read noise at tt. The deck's single weight leaves out the tail's own noise,
-so its 352.3 uV still reads low. The deck does not use the two-term form yet.
+so its 352.3 uV still reads low. The next entry takes the two-term form into the
+deck, and finds the reference of that trial wrong.
+
+Reset sample weighed against a moving vref
+------------------------------------------
+
+The trial in the entry above took the tail's move t against ground but a
+against vref, and vref is not still in reset. The amplifier's noise reaches it
+through the 500 Ohm source that the datasheet allows, by 133 uV rms on the node
+at tt with the bench's resistors silent. The charge that reset leaves on the
+floating rbus node sits on Cf, on the sense gate, which ties rbus to the tail,
+and on rbus's capacitance to the rails, and little of it sits against vref. The
+deck now takes what reset stores as c - w_r r - w_t t, with r and t the moves
+of rbus and the tail against ground as reset opens.
+
+Two pairs of transients from reset into transfer give the weights: plus and
+minus 5 uA into aout as before, and plus and minus 5 uA drawn from the tail,
+which move the tail by 2.7 mV each way and rbus by 0.015 mV. Vref holds still
+as reset opens in both, so rbus and the tail are read against it there. In each
+pair aout's change at the end less c's change as reset opens is
+-(w_r dr + w_t dt), and the post script solves the two pairs for the two
+weights. The reset phase's .noise runs give rbus, aout and the tail and the
+three differences between them, from which the post script forms their
+covariance and the rms of aout - (1 + w_r) rbus - w_t t. Controlled sources
+that formed c - t before .noise sent the reset operating point to ngspice's
+transient fallback, so the differences are taken across nodes. Each .noise now
+runs once with the bench's resistors noisy, and ngspice's per-device totals
+give their share, which matched the silent runs of commit 47515ed to six
+digits. At tt the bench took 104 CPU s on commit 2985698 and 84 s on
+commit 47515ed, run one after the other.
+
+The currents of the transients now rise over the first ns from an operating
+point without them, because the -5 uA run found no operating point at sf_cold,
+where commit 47515ed gives no figure. The circuit is still settling from that
+rise when reset opens (the tail by a few uV over the last 5 ns), which moves
+``reset_weight`` by 0.0007 to 0.0012. The tolerances that the deck set for
+these transients never applied, because ngspice drops an option set in .control
+at the reset before each run. Set after the reset, reltol 1e-5, vntol 1e-8,
+abstol 1e-13 and chgtol 1e-17 moved each weight by less than 1e-4 at tt with
+the currents on from the start. With the currents rising, one run then stopped
+at the reset edge on a time step too small, so the deck no longer sets them.
+
+Three checks were run by hand on copies of the tt run of commit 2985698
+(schematic blocks and the extracted row):
+
+#. A linear 100 fF capacitor from rbus to the tail raised w_r by 0.1532 and
+   lowered w_t by 0.1531, and one from rbus to ground raised w_r by 0.1538 and
+   moved w_t by 0.0002, against 0.1533 and 0 from charge (Cf is 652.3 fF in the
+   kit's model).
+#. A behavioral source that formed aout - 1.634219 rbus + 0.301744 t, with the
+   weights of a trial run whose currents were on from the start, gave a reset
+   share of 153.82 uV in one .noise run, against 153.81 uV from the six runs
+   and the covariance.
+#. A third pair of transients, plus and minus 10 uA into vref (5 mV through the
+   500 Ohm), weighs vref's move at 0.358. Four more .noise runs give the
+   covariance of rbus, aout, the tail and vref together, and with the three
+   terms the reset share was 153.7 uV against the deck's 153.9. The same runs
+   at every corner put w_v 0.021 to 0.028 above w_r + w_t, and the deck's share
+   within 0.24 uV of the three terms.
+
+The tt run weighed five ways, with the four vref runs of the third check for
+the forms against vref (uV of written level):
+
+==========================================  ============  ==========
+Reset sample                                Reset share   Read noise
+==========================================  ============  ==========
+c - 0.485 a, a against vref (one term)      165.0         357.3
+c - 0.634 a + 0.300 t, both against vref    166.2         357.9
+the same with t against ground (the trial)  190.4         369.7
+c - 0.634 r + 0.300 t, against ground       153.9         352.3
+three terms, with vref's move               153.7         352.2
+==========================================  ============  ==========
+
+Such runs on commit 108e5c8, before commit d1d78bc, give 181.9 uV in the
+trial's form with its weights of 0.633 and -0.300, so the trial's 182.0 came
+from that form. The tail term alone moves the share by 2.7 uV or less at any
+corner, against either reference. In reset the tail's noise follows rbus by
+0.59, near the half that the error pair leaves and that the one weight carries,
+and has 153 uV rms besides on the node at tt. At w_t that part adds 57 uV of
+written level in quadrature, but it runs against c - 0.485 r (correlation
+-0.18), so the share rose by only 0.2 uV. The reference moves the share by 9 to
+14 uV.
+
+``signoff sim`` of the noise bench at each corner (schematic blocks and the
+extracted row), with one weight on commit 47515ed and with two against ground
+on commit 2985698:
+
+=========  ========  ========  ======  ======  =========  =========  ========  ========
+Corner     Weight    Weight    w_r     w_t     Reset,     Reset,     Noise,    Noise,
+           47515ed   2985698                   one term   two terms  one term  two terms
+=========  ========  ========  ======  ======  =========  =========  ========  ========
+tt         0.4840    0.4850    0.634   -0.300  164.8 uV   153.9 uV   357.2 uV  352.3 uV
+ss_cold    0.4452    0.4459    0.583   -0.275  145.8 uV   133.3 uV   312.7 uV  307.0 uV
+ff_hot     0.5332    0.5344    0.701   -0.334  175.6 uV   166.1 uV   399.2 uV  395.1 uV
+sf_cold    none      0.4883    0.647   -0.319  145.8 uV   138.5 uV   332.0 uV  328.8 uV
+fs_hot     0.4817    0.4827    0.625   -0.287  176.2 uV   162.3 uV   379.3 uV  373.0 uV
+=========  ========  ========  ======  ======  =========  =========  ========  ========
+
+At sf_cold the one-term figures weigh the noise runs of commit 2985698 by its
+one weight. The bench's resistors' share (``fixture_uv``) fell from 89.8 to
+68.7 uV at tt, because Rvref's noise on vref that rbus and the tail do not
+follow leaves rbus's charge alone, and the vref reference had counted it in a.
+The read noise at tt is 352.3 uV, 2.3 uV above the stretch goal. No circuit was
+changed.
