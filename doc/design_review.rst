@@ -332,5 +332,9 @@ deconvolution readout, which signoff/pending lists as not built yet.
    * - 37
      - CI took 216.4 CPU minutes, past the 170 allowed.
      - breaks the CI budget
-     - COST
+     - The whole-channel decks stop where their last transfer ends, the
+       pipeline deck prints its CPU seconds per simulated microsecond, and
+       the crossed-pointer fault is caught by the power bench at tt instead
+       of a pipeline run. Every looser solver setting tried moved the reads
+       by more than 20 uV in total, and no lighter shifter was tried.
      - the timed clean-clone CI run in the README
