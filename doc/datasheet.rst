@@ -134,8 +134,8 @@ vddl first, the inputs set the shifters as vdda comes up.
 The power-up bench runs both orders with 1 us ramps, every pointer low and
 eight channels' cells on every pointer pair. The worst drive of any cell switch
 line towards closed is 0.39 mV at tt, 0.36 mV at ff_hot and 0.37 mV at sf_cold
-against 0.3 V, and 0.44 mV at ss_cold and 0.37 mV at fs_hot (``signoff sim``
-of commit 01a0623, schematic). Without the sense every line closed with vdda
+against 0.3 V (``make test`` of commit 155118e, schematic), and 0.44 mV at
+ss_cold and 0.37 mV at fs_hot (``signoff sim`` of commit 01a0623). Without the sense every line closed with vdda
 first, for a figure of 3.3 V at tt and 3.6 V at ff_hot and sf_cold (same
 bench on commit beae7d0).
 
@@ -242,27 +242,35 @@ block runs on the extracted row at the same corner, and model_gain compares it
 with a whole-channel run on the extracted row. The logic rows come from Icarus
 (RTL) and the routed sequencer.
 
-The table comes from ``make test`` of commit 9340674 on a clean clone, and
+The table comes from ``make test`` of commit 155118e on a clean clone, and
 ``make datasheet`` generates it from that run's folder.
 
 .. include:: electrical.rst
 
-A few rows need a word. Droop, kickback and the pedestal spread are differences
-of two reads of a few microvolts, formed inside the decks, so they resolve
-better than 0.001 uV at ``out``. The read noise is a stretch goal, estimated
-from .noise with the sampled kT/C added. The table's 344.5 uV weighs the reset
-sample by C_rbus/Cf from AC runs with vref driven, which leave out the sense
-transistor's gate charge. With the weight from a transient from reset into
-transfer (0.484 at tt against 0.370), the noise bench reads 352.3 uV at tt
-(``signoff sim`` on commit 1ee61b6, schematic blocks and the extracted row),
-above the 350 uV goal. The pattern and INL rows come from the
-pipeline bench, whose pointers and controls come from the sequencer through
-d_cosim.
+A few rows need a word. Droop, kickback, the pedestal spread and the read
+memory are differences of two reads of a few microvolts, formed inside the
+decks, so they resolve better than 0.001 uV at ``out``. The pattern and INL
+rows come from the pipeline bench, whose pointers and controls come from the
+sequencer through d_cosim.
 
-A review's block runs found that the 1.73 pF load slows the 15 ns reset at the
-3.0 V corners, so a read keeps a trace of the read before it. The scrambled levels of the pipeline bench turn
-that into the larger pattern error at ss_cold and INL at fs_hot in the table.
-No row holds this memory yet.
+The read noise is a stretch goal, estimated from .noise with the sampled kT/C
+added, and at 352.3 uV at tt it misses 350 uV. What reset leaves on the
+floating read bus is weighed by two pairs of linear transients from reset into
+transfer, one that leaves an error on rbus and one that moves the input pair's
+tail, because the sense transistor's gate ties rbus to the tail. At tt that
+gives 0.634 per volt of rbus and -0.300 per volt of the tail, both against
+ground, where an AC ratio with vref driven gave 0.370 and left the gate's
+charge out. The write phase gives 234.4 uV, reset 153.9 uV and the transfer
+213.3 uV.
+
+A read holds nothing of the read before it to within 0.06 mV of written level
+per volt of that read (row read_memory). The amplifier's reset sees 1.0 pF of
+its 1.73 pF load, and the other 0.73 pF is switched onto aout only once reset
+opens, with its plate held at vref through reset. The whole load sets the
+transfer's noise bandwidth, and the lighter reset settles a full-scale read in
+the 15 ns at 3.0 V. The follower's current source has a 40 uA bias line of its
+own, because its slew kicked the shared 10 uA line, which took about 60 ns to
+recover.
 
 A write that lands during a read moves the written cell's storage node, which
 couples to rbus. Each switch gate carries a vss fence between its storage-node
@@ -287,7 +295,7 @@ gate-source and gate-drain voltage within 3.7 V, every n+ node no more than
 n-well. The stress bench drives one set of level shifters through the stdcell
 buffers and a second set through 0.5 ns ramps, the sequencer's slowest
 allowed edge, over a write and a read, and prints the worst terminal voltages
-of each class (``make test`` of commit 9340674 on a clean clone, schematic
+of each class (``make test`` of commit 155118e on a clean clone, schematic
 shifters and cells):
 
 .. list-table::
@@ -298,23 +306,23 @@ shifters and cells):
      - sf_cold
      - Limit
    * - sg13_hv_nmos, gate to source and gate to drain
-     - 3.682 and 3.686 V
-     - 3.657 and 3.676 V
+     - 3.678 and 3.685 V
+     - 3.654 and 3.675 V
      - 3.7 V
    * - sg13_hv_pmos, gate to source and gate to drain
-     - 3.685 and 3.686 V
+     - 3.685 and 3.685 V
      - 3.649 and 3.658 V
      - 3.7 V
    * - n+ drain or source below the substrate
-     - 0.162 V
-     - 0.110 V
+     - 0.156 V
+     - 0.107 V
      - 0.3 V
    * - p+ drain or source above its n-well
-     - 0.113 V
-     - 0.176 V
+     - 0.110 V
+     - 0.174 V
      - 0.3 V
    * - sg13_hv_nmos and sg13_hv_pmos, drain to source
-     - 3.78 and 3.96 V
+     - 3.77 and 3.96 V
      - 3.72 and 3.77 V
      - 5.3 V
    * - logic nMOS and pMOS in the shifters, any two terminals
@@ -323,7 +331,7 @@ shifters and cells):
      - 1.65 V (gate), 2.0 and 2.2 V (drain to source)
    * - any junction
      - 3.96 V
-     - 3.66 V
+     - 3.65 V
      - 12 V
 
 The level shifter is a full latch. Its pull-downs are logic nMOS under
@@ -331,18 +339,18 @@ sg13_hv cascodes whose gates sit on vddl, hold nMOS keep the low node at vss,
 and each cross-coupled pull-up has its switched device on the node side. The
 first shifter let a released node float, and the opposite node's fall drove
 it to -0.6 V and put 4.20 V across a keeper's gate (``doc/failures.rst``). No
-junction is now forward-biased by more than 0.176 V, and 0.3 V of forward bias
+junction is now forward-biased by more than 0.174 V, and 0.3 V of forward bias
 passes under a ten-thousandth of the current of 0.6 V at 85 C, so no node
 injects into the substrate under the storage junctions.
 
 Mismatch runs take 8 fixed-seed samples of the kit's mismatch sections. The
 pedestal spread of the 16 cells, referred to the written level, is 0.26 to
-0.44 mV (sigma over the cells, pedestal bench at tt, extracted row, same run).
-The write driver's input offset is 1.17 to 4.92 mV and the read amplifier's
-0.15 to 5.82 mV (offsets bench at tt, schematic, same run). Both amplifiers
+0.48 mV (sigma over the cells, pedestal bench at tt, extracted row, same run).
+The write driver's input offset is 0.16 to 6.67 mV and the read amplifier's
+0.10 to 5.34 mV (offsets bench at tt, schematic, same run). Both amplifiers
 serve all 16 cells, so their offsets move every level and every read alike and
 drop out of the pedestal spread. The switch-edge gap, the time by which the
-nMOS switch gate falls before the pMOS gate rises, is 1.105 ns at worst under
+nMOS switch gate falls before the pMOS gate rises, is 1.100 ns at worst under
 mismatch at sf_cold (edges bench at tt and sf_cold, schematic, same run).
 
 Long records from the model
@@ -363,39 +371,39 @@ back:
      - INL
      - Worst error from the line
    * - tt
-     - -0.8378 V/V
-     - 0.0166%
-     - 0.166 mV
+     - -0.8380 V/V
+     - 0.0165%
+     - 0.165 mV
    * - ss_cold
-     - -0.7498 V/V
-     - 0.0115%
-     - 0.115 mV
+     - -0.7504 V/V
+     - 0.0148%
+     - 0.148 mV
    * - ff_hot
-     - -0.9470 V/V
-     - 0.0319%
-     - 0.319 mV
+     - -0.9472 V/V
+     - 0.0324%
+     - 0.324 mV
    * - sf_cold
-     - -0.8337 V/V
-     - 0.0218%
-     - 0.218 mV
+     - -0.8339 V/V
+     - 0.0209%
+     - 0.210 mV
    * - fs_hot
-     - -0.8422 V/V
-     - 0.0437%
-     - 0.437 mV
+     - -0.8431 V/V
+     - 0.0396%
+     - 0.396 mV
 
 The model's INL is lower than the pipeline bench's on transistors, because the
 model leaves out the write-bus coupling onto reads, the switch lines' kickback
-and the trace that a read leaves in the next. ``make model-pedestal-map``
+and what is left of the read before. ``make model-pedestal-map``
 writes 2.6 V into each cell and reads it after holds of 0.1 to 10 us. The
 pedestal, the held level minus vin, is the same in all 16 cells at a corner
 (10.31 mV at fs_hot, 10.77 mV at ff_hot), because the extracted cells are alike
 and the model carries no mismatch. The cell-to-cell spread comes from the
 pedestal row above. The model's droop after 10 us is 0.011 mV at fs_hot, from
 the leakage of a hold run with no switch line moving, while the droop bench on
-transistors gives 0.0304 mV after 4 us at ff_hot. Use the transistor figure
+transistors gives 0.0131 mV after 4 us at ff_hot. Use the transistor figure
 for droop. Both records come from ``make model-linearity model-pedestal-map``
 with the parameters of the model bench runs in ``make test`` of commit
-9340674, on a clean clone.
+155118e, on a clean clone.
 
 Curves
 ------
@@ -404,14 +412,14 @@ Curves
 
    INL of the 16 levels that the pipeline bench writes in scrambled order and
    reads through the sequencer, at every corner, against each corner's
-   best-fit line (commit 9340674, ``make test`` on a clean clone, extracted
-   row). ``make datasheet`` draws it from that
+   best-fit line (commit 155118e, ``make test`` on a clean clone, extracted
+   row). Cell 0 at 2.067 V is the first read after the circuit start. ``make datasheet`` draws it from that
    run's folder.
 
 .. figure:: read_transient.png
 
    A full-scale read with its transfer stretched to 400 ns (settling bench at
-   fs_hot, where the error at 80 ns is largest, commit 9340674, ``make test`` on
+   fs_hot, commit 155118e, ``make test`` on
    a clean clone, extracted row). The read
    switch closes at 120 ns, and the dashed line marks the 80 ns at which a read
    is taken. ``make datasheet`` draws it from the waveform that the bench
@@ -421,7 +429,7 @@ Curves
 
    Pedestal and droop of every cell over holds of 0.1 to 10 us (model, with its
    parameters from the model bench at ff_hot in ``make test`` of commit
-   9340674). ``make model-plot``
+   155118e). ``make model-plot``
    draws it.
 
 Layout
@@ -442,5 +450,5 @@ nothing from wbus to rbus.
    The routed sequencer, ``make flow-plot`` (``layout/render.py``).
 
 The sequencer is 190.5 x 190.5 um with 95 flip-flops, and its core is 42% full
-(flow bench in ``make test`` of commit 9340674). The other blocks of the channel are not drawn yet. Their figures
+(flow bench in ``make test`` of commit 155118e). The other blocks of the channel are not drawn yet. Their figures
 above come from schematics with junction areas and estimated wire loads.

@@ -495,6 +495,14 @@ An output-side reset (aout tied to vref in reset) would move the load's charge,
 up to 1.4 pC a read, into the reference that every channel shares, so it was not
 built. Recovering the noise in the write driver was not tried here.
 
+The follower's line has a cost at tt. In the clean-clone run of commit 155118e
+the pipeline at tt read 1.341 mV and 0.085% against 1.014 mV and 0.056% before,
+and copies at tt with one change each gave 0.937 mV and 0.058% with the
+switched load alone and 1.224 mV and 0.071% with the follower's line alone.
+Nearly all of it is in cell 0, the first read after the circuit start. Every
+row still holds with a wide margin, and the slow corners gained (the README
+gives each corner).
+
 Two splits of the load were tried to bring the read noise back under 350 uV
 without reopening the memory, and both reopened it. With 1.3 pF fixed and 0.69
 pF switched the noise at tt was 350.2 uV and the memory at fs_hot 0.59 mV/V.

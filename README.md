@@ -25,33 +25,35 @@ overstress and the mismatch figures, and the main curves.
 ## Results
 
 Every figure below comes from one `make test` run on a clean clone of commit
-9340674 (`.ci/run`, 8 cores, empty HOME). `signoff run signoff/cell_row.toml`
+155118e (`.ci/run`, 8 cores, empty HOME). `signoff run signoff/cell_row.toml`
 and `signoff run signoff/weirpipe.toml` both end SIGNOFF PASS, every planted
-fault is caught, and `signoff/pending` lists only parts that are not built yet:
-the deconvolution readout, the test mode's records on transistors, the model's
-INL row, and the read-memory and power-up rows. The storage row (cells,
-switches and precharge) is the drawn `cell_row`, extracted by signoff, in every
-bench that holds it. The other blocks are schematics with junction areas, and
-the shifter row carries estimated wire loads for the switch lines that run on
-to the seven other channels. The last column says what each figure was
-simulated on, and [the datasheet](doc/datasheet.rst) has the least, typical
-and greatest value of every row.
+fault is caught, and `signoff/pending` lists the parts that are not built yet
+(the deconvolution readout, the test mode's records on transistors and the
+model's INL row) and the read-noise stretch goal, which is missed. The storage
+row (cells, switches and precharge) is the drawn `cell_row`, extracted by
+signoff, in every bench that holds it. The other blocks are schematics with
+junction areas, and the shifter row carries estimated wire loads for the switch
+lines that run on to the seven other channels. The last column says what each
+figure was simulated on, and [the datasheet](doc/datasheet.rst) has the least,
+typical and greatest value of every row.
 
 | Row | Limit | Best | Worst | Where | From |
 |---|---|---|---|---|---|
-| pattern_typical: worst pattern error after two-point calibration | 10 mV at tt |  | 1.014 mV | tt | extracted, sequencer in d_cosim |
-| pattern: the same at every corner | 10 mV | 0.551 mV | 1.721 mV | ss_cold | extracted, sequencer in d_cosim |
-| inl_typical: INL from a best-fit line | 0.3% at tt |  | 0.0564% | tt | extracted, sequencer in d_cosim |
-| inl: INL at every corner | 0.5% | 0.0350% | 0.1255% | fs_hot | extracted, sequencer in d_cosim |
-| droop: hold droop after 4 us | 3 mV at ff_hot |  | 0.0304 mV | ff_hot | extracted |
-| pedestal_sigma: 8 fixed-seed samples | 3 mV | 0.264 mV | 0.439 mV | tt, sample 8 | extracted |
-| kickback: read shift from a 100 mV square on vddl | 1 mV | 0.0063 mV | 0.0210 mV | tt | extracted |
-| vdda_square: read shift from a 10 mV square on vdda | 1 mV | 0.414 mV | 0.733 mV | sf_cold | extracted |
-| settling: read amplifier error at 80 ns | 1 mV | 0.022 mV | 0.052 mV | fs_hot | extracted |
-| read_amp_phase_margin: reset, gap and transfer | 60 deg or more | 96.5 deg | 77.3 deg | ss_cold, reset | extracted |
+| pattern_typical: worst pattern error after two-point calibration | 10 mV at tt |  | 1.341 mV | tt | extracted, sequencer in d_cosim |
+| pattern: the same at every corner | 10 mV | 0.678 mV | 1.607 mV | sf_cold | extracted, sequencer in d_cosim |
+| inl_typical: INL from a best-fit line | 0.3% at tt |  | 0.0851% | tt | extracted, sequencer in d_cosim |
+| inl: INL at every corner | 0.5% | 0.0389% | 0.0882% | sf_cold | extracted, sequencer in d_cosim |
+| droop: hold droop after 4 us | 3 mV at ff_hot |  | 0.0131 mV | ff_hot | extracted |
+| pedestal_sigma: 8 fixed-seed samples | 3 mV | 0.261 mV | 0.481 mV | tt, sample 3 | extracted |
+| kickback: read shift from a 100 mV square on vddl | 1 mV | 0.0037 mV | 0.0204 mV | sf_cold | extracted |
+| vdda_square: read shift from a 10 mV square on vdda | 1 mV | 0.405 mV | 0.749 mV | sf_cold | extracted |
+| read_memory: a baseline read after a full-scale read, per volt of that read | 0.1 mV/V | 0.0050 mV/V | 0.0586 mV/V | tt | extracted |
+| settling: read amplifier error at 80 ns | 1 mV | 0.008 mV | 0.027 mV | tt | extracted |
+| read_amp_phase_margin: reset, gap and transfer | 60 deg or more | 97.3 deg | 70.5 deg | ff_hot, reset | extracted |
 | write_driver_phase_margin: with and without a cell | 55 deg or more | 93.2 deg | 78.7 deg | ff_hot, with a cell | extracted |
-| power: writing at 40 MHz and reading at 10 MHz | 10 mW at tt |  | 5.04 mW | tt | extracted |
-| model_gain: model read gain against the transistors | 1% | 0.0073% | 0.2271% | fs_hot | model against extracted |
+| power: writing at 40 MHz and reading at 10 MHz | 10 mW at tt |  | 5.18 mW | tt | extracted |
+| power_read_back: cells 1 to 3 of the power bench read back | 10 mV at tt |  | 0.036 mV | tt | extracted |
+| model_gain: model read gain against the transistors | 1% | 0.0013% | 0.0402% | fs_hot | model against extracted |
 | model_read_gain_window: the model's read gain | 1.02 V/V at ff_hot |  | 0.947 V/V | ff_hot | model |
 | logic_bench: failed checks of the sequencer bench | 0 |  | 0 |  | RTL and model |
 | logic_reset: outputs unknown after reset | 0 |  | 0 |  | RTL |
@@ -59,155 +61,142 @@ and greatest value of every row.
 | flow_route_violations | 0 |  | 0 |  | routed sequencer |
 | read_loop and write_loop operating points | 20 mV | 0.082 mV | 1.27 mV | sf_cold, read_loop | extracted |
 | switch_edge_gap: nMOS gate ahead of the pMOS gate | 1 ns or more | 1.328 ns | 1.108 ns | sf_cold | schematic |
-| switch_edge_gap_mismatch: 8 samples at tt and sf_cold | 1 ns or more | 1.218 ns | 1.105 ns | sf_cold, sample 7 | schematic |
-| write_driver_offset: 8 samples | 20 mV | 1.17 mV | 4.92 mV | tt, sample 2 | schematic |
-| read_amp_offset: 8 samples | 20 mV | 0.15 mV | 5.82 mV | tt, sample 6 | schematic |
-| stress: HV gate to source and gate to drain, both input edges | 3.7 V | 3.649 V | 3.686 V | ff_hot | schematic |
-| stress: n+ forward bias against the substrate | 0.3 V | 0.110 V | 0.162 V | ff_hot | schematic |
-| stress: p+ forward bias against its n-well | 0.3 V | 0.113 V | 0.176 V | sf_cold | schematic |
+| switch_edge_gap_mismatch: 8 samples at tt and sf_cold | 1 ns or more | 1.214 ns | 1.100 ns | sf_cold, sample 2 | schematic |
+| power_up: worst drive of a cell switch line towards closed, either supply first | 0.3 V | 0.36 mV | 0.39 mV | tt | schematic |
+| write_driver_offset: 8 samples | 20 mV | 0.16 mV | 6.67 mV | tt, sample 4 | schematic |
+| read_amp_offset: 8 samples | 20 mV | 0.10 mV | 5.34 mV | tt, sample 4 | schematic |
+| stress: HV gate to source and gate to drain, both input edges | 3.7 V | 3.649 V | 3.685 V | ff_hot | schematic |
+| stress: n+ forward bias against the substrate | 0.3 V | 0.107 V | 0.156 V | ff_hot | schematic |
+| stress: p+ forward bias against its n-well | 0.3 V | 0.110 V | 0.174 V | sf_cold | schematic |
 | stress: logic devices' gate voltages | 1.65 V | 1.11 V | 1.36 V | ff_hot | schematic |
 | stress: logic devices' drain-source voltage | 2.0 V (nMOS), 2.2 V (pMOS) | 1.14 V | 1.36 V | ff_hot | schematic |
 | stress: HV drain-source voltage | 5.3 V | 3.72 V | 3.96 V | ff_hot, pMOS | schematic |
-| stress: junctions | 12 V | 3.66 V | 3.96 V | ff_hot | schematic |
+| stress: junctions | 12 V | 3.65 V | 3.96 V | ff_hot | schematic |
 | coupling (cell_row): 1 V wbus step during a read | 1 mV | 0.108 mV | 0.113 mV | ss_cold | extracted |
 | write_during_read (cell_row): a second cell written across the step | 0.3 mV | 0.192 mV | 0.197 mV | ss_cold | extracted |
-| read_noise, stretch (.noise estimate) | 350 uV rms at tt |  | 344.5 uV rms | tt | extracted |
+| read_noise, stretch (.noise estimate), missed | 350 uV rms at tt |  | 352.3 uV rms | tt | extracted |
 
-Droop, kickback and the pedestal spread are differences of two reads of a few
-microvolts. The decks read v(out) from the linearized waveform and form each
-difference in microvolts before printing it with six significant digits, so
-these rows resolve better than 0.001 uV at `out`. The read noise is a stretch
-goal and gates nothing. Its estimate integrates the .noise of the write, reset
-and transfer phases from 1 kHz to 10 GHz. The table's figure weighs the reset
-sample by C_rbus/Cf from AC runs with vref driven, which leave out the sense
-transistor's gate charge. The deck now takes the weight from a transient from
-reset into transfer (0.484 against 0.370 at tt), and `signoff sim` of the noise
-bench on commit 1ee61b6 reads 352.3 uV at tt, above the 350 uV goal. The
-failure notes give every corner.
+The planted faults are caught as follows: the test header sent LSB first by
+logic_bench (14 failed checks), the shifter without its holds by the HV pMOS
+gate-drain row (3.718 V at ff_hot), the shrunk feedback capacitor by
+model_read_gain_window (1.263 V/V), crossed read pointers by power_read_back
+(1000.1 mV), the shifter without its off device by power_up (3.312 to 3.617 V,
+worst at sf_cold), and the floating shield of the drawn row by coupling (21.9
+to 22.8 mV).
 
-The read amplifier's load grew from 1.0 to 1.73 pF for the read noise. Block
-runs of a review (Design review of the plan, Review of the soundness work,
-case 33) found that at the 3.0 V corners its 15 ns reset then no longer clears
-a full-scale read, so each read keeps a trace of the one before. Against the
-run of commit 07d5839 the worst pattern error rose from 1.25 mV (sf_cold) to
-1.72 mV (ss_cold), the worst INL from 0.095% (sf_cold) to 0.126% (fs_hot), and
-model_gain at fs_hot from 0.08% to 0.23%. Every row still holds. The row of our
-own that will hold the memory, read_memory, stands in `signoff/pending`.
+Droop, kickback, the pedestal spread and the read memory are differences of two
+reads of a few microvolts. The decks form each difference in microvolts before
+printing it with six significant digits, so these rows resolve better than
+0.001 uV at `out`. The read-memory deck runs at reltol 1e-4, where its figure
+lands within 3.6 uV at out of a run at 1e-5 (tt, commit 76ab1a7's deck).
 
-With the full-latch level shifters, no HV gate sees more than 3.686 V with
-vdda at 3.6 V, and no junction is forward-biased by more than 0.176 V. The
-supply itself sits 9% above the kit's 3.3 V gate rating at DC, which the
-specification's supply range sets (datasheet, Overstress and mismatch). The
-fences in the drawn row (below) took the read shift from a write that lands
-during a read from 1.2 to 0.19 mV of written level a write. Over the same
-changes the pedestal spread fell from 0.67 to 0.97 mV (commit 07d5839) to 0.26
-to 0.44 mV. In the earlier run cells 0 to 3, which the pedestal bench reads
-while later cells are being written, sat 1.5 mV apart from the rest at aout.
+### A read without memory
 
-The same run, timed with `/usr/bin/time` on a clean clone with an empty HOME
-and `../shared` beside it, took 26 min 10 s of wall time and 157.5 CPU minutes
-(9393 s user, 56 s system) on 8 cores, within the 170 CPU minutes allowed.
-A second clean-clone run on commit 93e5f71, which changes only the README and
-the datasheet, printed the same value in every row and took 25 min 35 s and
-151.1 CPU minutes (9017 s user, 51 s system).
-From the times of the run folders of a first run on commit 74d32e4 (the same
-circuits and decks but the kickback shunt, 28 min 0 s and 166.8 CPU minutes),
-the largest shares are the 8 pedestal samples (56 CPU minutes), the pipeline
-at five corners (36) and its crossed-pointer fault (7), the kickback bench's
-three passes at five corners (33), the settling bench (6.5), power (4) and
-droop (3.3). The model bench and the flow are commands and not in that
-count. Another clean-clone run of commit 2579ea5, whose circuits and decks are
-those of 74d32e4, took 37 min 58 s and 216.4 CPU minutes (Design review of the
-plan, Review of the soundness work, case 37), so the same work varies by about
-a quarter from run to run, and 170 CPU minutes is not a wide
-margin. No corner, sample or row was dropped to save time.
+The read amplifier's load grew from 1.0 to 1.73 pF for the read noise, and at
+the 3.0 V corners its 15 ns reset then no longer cleared a full-scale read. The
+read_memory bench reads a cell at vref twice, a cell at 2.6 V, then the first
+cell again, on the read path as the channel drives it. On the earlier circuit
+the baseline read after the full-scale read moved by 2.02 mV of written level
+per volt at fs_hot, 1.22 at ss_cold, 0.19 at ff_hot, 0.094 at tt and 0.018 at
+sf_cold. Two things held it. The reset was slew-limited, and the follower's
+current source recovered slowly from its own slew on the shared 10 uA bias
+line. Now 0.73 pF of the load is switched in only after reset, with its plate
+held at vref during reset, and the follower has a 40 uA bias line of its own
+(0.13 mW). The row reads 0.0586 mV/V at worst (tt), and `make
+read-memory-corners` on commit 282ca3c gave 0.052 mV/V at ff_hot and 0.041 at
+sf_cold. [doc/failures.rst](doc/failures.rst) gives every option tried with
+its memory, noise, settling, phase margins and power.
 
-A whole-channel run spends most of its time loading its about 1,410 devices,
-1,015 of them in the 35 level shifters. A 300 ns cut of the pedestal deck at tt
-(commit 2579ea5, `signoff sim` deck run by hand with `rusage all`) spent 89% of
-its time in device loads, and 24% of its timepoints were rejected, by the
-truncation-error test and not by Newton, because itl4 of 40 changed nothing
-there. Every looser test moved the reads. On copies of the pipeline deck of the
-same commit at tt, each run beside the unchanged deck, chgtol 1e-13 saved 41%
-of the CPU time and moved reads by up to 0.74 mV, chgtol 3e-14 saved 24% for
-0.22 mV, and trtol 20 saved 32% for 0.27 mV, so none was kept. Pointer edges of
-0.5 ns instead of 0.2 ns in the pedestal cut saved nothing, and nodesets for
-every shifter's latch in a 5 ns cut did not spare the operating point its
-dynamic gmin stepping, about 1,200 Newton iterations in every whole-channel
-run.
+The pattern error and the INL at each corner, before (`signoff sim` of the
+pipeline on commit 8748b33, whose circuits and deck are those of the earlier
+clean-clone run of 9340674, and which printed that run's worst figures) and
+after (this run):
 
-The pipeline deck prints its own cost after the transient, from ngspice's
-`rusage`: the timepoints, the rejected ones and the Newton iterations, then a
-line `cost ... CPU s of transient for ... us, ... CPU s per simulated us`. The
-line has no equals sign, so signoff keeps it in run.log and judges nothing by
-it, and the pipeline's rows are the same four. The count leaves out the
-operating point, about 1,540 iterations and 21 CPU s more (run folder
-/work/runs/cost/diag400). On the extracted row at tt with the sequencer in
-d_cosim, the deck of commit 2e3d408 took 391.7 CPU s for 1.68 us, 233.1 CPU s
-per simulated us, over 7,673 timepoints (1,841 rejected) and 28,876 iterations
-(`signoff sim`, run folder /work/runs/cost/ref_tt). Run again by hand it took
-367.3 s for the same counts and reads, and 400 ns cuts with the same counts
-took from 116 to 157 s, so on this shared machine CPU time moves by up to a
-quarter between identical runs. We judge a change by its iterations and its
-reads, and quote CPU time beside them. The deck of commit be18d6b, which stops
-at 1664 ns, took 341.1 CPU s for 1.664 us, 205.0 CPU s per simulated us, over
-7,567 timepoints (1,814 rejected) and 28,475 iterations, and printed the same
-16 reads (`signoff sim` at tt, run folder /work/runs/cost/after_tt). Of its 13%
-less CPU time, 1.4% is work saved and the rest is the machine.
-
-Timepoints come in bursts of 30 to 60 after each pointer, precharge and reset
-edge, while the pointer buffer, its shifter and the switch lines swing. Between
-bursts the step sits at the 1 ns maximum (the accepted timepoints of a 400 ns
-cut at tt, run folder /work/runs/cost/diag400). The clock's digital events add
-no timepoints, and the request edges at 10 and 20 ns add about ten each. The
-cost is therefore set by the sequencer's edges, about ten bursts in every 100
-ns while the writes run, and by how the shifters switch. Every trial below ran
-at tt on a copy of the pipeline deck, the 400 ns ones beside an unchanged 400
-ns cut, and its reads were printed to ten digits. A change may move the 16
-reads by 20 uV in total.
-
-| Change | Timepoints | Iterations | CPU s | Read shift, sum | Kept |
-|---|---|---|---|---|---|
-| stop at 1664 ns, where the last transfer ends | 7,567 (7,673) | 28,475 (28,876) | 383.7 (367.3) | 0 | yes |
-| 400 ns cut, abstol 1e-10 | 2,928 (2,922) | 11,400 (11,397) | 157.4 (156.7) | 75 uV over 3 reads | no |
-| 400 ns cut, vntol 1e-5 | 2,926 | 11,290 | 145.7 | 221 uV over 3 reads | no |
-| 400 ns cut, largest step 1.4 ns | 2,911 | 11,552 | 141.8 | 315 uV over 3 reads | no |
-| 400 ns cut, maxord 3 | 2,922 | 11,397 | 147.2 | 0 | no, no effect |
-| 400 ns cut, minbreak 0.25 ns | 2,922 | 11,397 | 116.0 | 0 | no, no effect |
-
-The reference of each row is in parentheses. The runs are in
-/work/runs/cost/full_ref, full_stop and cut_* beside it. Every setting that
-changed the timepoints or the Newton iterations moved the reads by far more
-than 20 uV, so at reltol 1e-3 a read depends on its step sequence at that
-level. For the operating point alone (run folders op_*), noopiter took 1,441
-iterations, gminfactor 100 took 1,342 and source stepping (gminsteps 0) 1,795,
-against 1,542. That would save at most 3 CPU s a run, and no corner but tt was
-tried, so none was kept.
-
-Three more whole-channel decks stop in the same way where their last transfer
-ends, and each printed the same reads and figures at tt on the extracted row.
-
-| Deck | Stop | Iterations | Same figures | Run folders in /work/runs/cost |
+| Corner | Pattern before | Pattern after | INL before | INL after |
 |---|---|---|---|---|
-| kickback, each of three passes | 450 ns (455) | 19,455 (20,427) | shift 0.0210 mV, vdda square 0.532 mV | kickback_ref_tt, kickback_trim_tt, kick_count_* |
-| pedestal, nominal sample | 1675 ns (1680) | 28,303 (28,627) | all 16 sample lines, sigma 0.110 mV by post.py | ped_count_* |
-| settling | 520 ns (525) | 3,097 (3,370) | error 0.0291 mV, and the plotted read to 519 ns | settling_ref_tt, settling_trim_tt, set_count_* |
+| tt | 1.014 mV | 1.341 mV | 0.0564% | 0.0851% |
+| ss_cold | 1.721 mV | 1.291 mV | 0.1065% | 0.0752% |
+| ff_hot | 0.551 mV | 0.678 mV | 0.0350% | 0.0389% |
+| sf_cold | 1.389 mV | 1.607 mV | 0.0802% | 0.0882% |
+| fs_hot | 1.681 mV | 0.840 mV | 0.1255% | 0.0573% |
 
-The iterations come from copies of the `signoff sim` decks run by hand with
-`rusage` (the *_count folders). The settling deck's plot for the datasheet uses
-the read up to 515 ns. No file that the whole-channel benches share was
-changed, and the power and droop decks already end at their last figure.
+The slow 3.0 V corners gained what the memory had cost them, and the others
+lost a little. At tt, ss_cold, ff_hot and fs_hot the largest INL point is now
+cell 0 at 2.067 V, the first read after the circuit start, 0.02 to 0.05% above
+its neighbours (the INL plot in the datasheet). It was the largest point at tt,
+ss_cold and fs_hot before as well.
 
-The crossed read pointers fault is caught by the power bench, which runs at tt
-alone. Its square leaves 1.6 V and 2.6 V in neighbouring cells, and the deck
-reads cells 1 to 3 back (row power_read_back, with the pattern test's 10 mV).
-Cell 0 is left out because its read switch closes as its write switch opens,
-and at tt its read sat 30 mV below cell 2's at out (run folder
-/work/runs/cost/power_tt, which read cells 0 to 3). At tt the clean design
-gives 0.119 mV and power stays at 5.037 mW (run folder
-/work/runs/cost/power_tt2), and with the fault applied to a scratch copy cell 3
-reads cell 4 and the row gives 999.98 mV (/work/runs/cost/power_fault_tt). A
-power run took 203 s of wall time against 416 s for the pipeline run at tt.
+Copies of the pipeline at tt with one change each (`signoff sim` on commit
+155118e) put the rise at tt on the follower's bias line. The switched load
+alone gave 0.937 mV and 0.0575%, and the follower's line alone 1.224 mV and
+0.0708%. Nearly all of it is in cell 0, at 0.085% against at most 0.054% for
+any other cell. The line is what took read_memory at fs_hot from 0.144 to 0.018
+mV/V, so it stays.
+
+### Power-up
+
+While vddl is missing, every shifter used to settle with its switch closed, so
+all 35 line pairs closed at once when vdda came up first. A vddl sense on vdda
+now drives one line, logic_off, that holds every shifter's latch off below a
+vddl of 0.54 to 0.73 V over the corners, and draws 1.5 to 3.5 uA from vdda
+with vddl up. The power_up bench runs both supply orders with 1 us ramps and
+every pointer low. Before the sense it read 3.3 V at tt and 3.6 V at ff_hot and
+sf_cold, and the datasheet's supply-sequencing section gives the rest. The
+sense moved the shifter's edge gap by under 1 ps and its worst delay from
+1.906 to 1.917 ns (fs_hot, edges bench, `signoff sim` on commits 8748b33 and
+01a0623).
+
+### Read noise
+
+The read noise is a stretch goal and gates nothing. Its estimate integrates
+the .noise of the write, reset and transfer phases from 1 kHz to 10 GHz. What
+reset leaves on the floating read bus is now weighed by linear transients from
+reset into transfer, one that leaves an error on rbus and one that moves the
+input pair's tail. At tt the weights are 0.634 per volt of rbus and -0.300 per
+volt of the tail, taken against ground, where the AC ratio with vref driven
+gave 0.370. With the reset seeing 1.0 pF, the estimate is 352.3 uV at tt (write
+234.4, reset 153.9, transfer 213.3 uV), so the goal is missed and stands in
+`signoff/pending`. Two other splits of the load brought the one-term estimate
+to 350.2 and 347.7 uV, and both reopened the memory (0.59 and 1.53 mV/V at
+fs_hot), so neither was kept.
+
+### CI time
+
+The run above, timed with `/usr/bin/time` on a clean clone with an empty HOME
+and `../shared` beside it, took 23 min 2 s of wall time and 146.0 CPU minutes
+(8705 s user, 54 s system) on 8 cores, within the 170 CPU minutes allowed. The
+run folders' times give the largest shares: the 8 pedestal samples (about 51
+minutes), the pipeline at five corners (32), the kickback bench at five corners
+(25), the power_up_without_hold fault (15, because the faulted shifters
+oscillate while vddl comes up), the crossed-pointer fault on the power bench
+(5), settling (4), power (3), droop (3), and the noise and read_memory benches
+and the power_up row (under 2 each). The model bench and the flow are commands
+and not in that count. Earlier clean-clone runs took from 151.1 (commit
+93e5f71) to 216.4 CPU minutes (commit 2579ea5) for the same work, so CPU time
+on this machine varies by about a quarter from run to run. No corner, sample
+or row was dropped to save time.
+
+The pipeline deck prints its own cost from ngspice's `rusage` after the
+transient. In this run it took 375.1 CPU s for 1.664 us at tt, 225.4 CPU s a
+simulated microsecond, over 7,543 timepoints (1,790 rejected) and 28,448
+Newton iterations. The deck of commit 2e3d408, on the earlier circuits, took
+233.1 CPU s a microsecond for 1.68 us and 28,876 iterations (`signoff sim` at
+tt), and 205.0 after it stopped at the end of its last transfer (commit
+be18d6b, 28,475 iterations, the same 16 reads). That cut is 1.4% of the work,
+and the rest of the difference is the machine, so we judge a deck change by
+its iterations and its reads. The timepoints come in bursts of 30 to 60 after
+each pointer, precharge and reset edge, where the buffer, its shifter and the
+switch line swing, and between bursts the step sits at its 1 ns maximum. Every
+looser setting tried on copies of the pipeline deck at tt moved the 16 reads by
+more than the 20 uV allowed in total: abstol 1e-10 by 75 uV over three reads,
+vntol 1e-5 by 221 uV, a 1.4 ns largest step by 315 uV, and earlier chgtol 1e-13
+(-41% CPU) by 0.74 mV, chgtol 3e-14 (-24%) by 0.22 mV and trtol 20 (-32%) by
+0.27 mV. maxord 3 and minbreak 0.25 ns changed nothing. The kickback,
+pedestal and settling decks also stop where their last transfer ends, each with
+the same reads at tt. The crossed-pointer fault is now caught by the power
+bench at tt, about half a pipeline run. A lighter shifter was not tried. The
+35 shifters hold about 1,050 of the channel's devices, and the reason beside
+each of their devices ties it to a stress, edge-gap or power-up figure.
 
 ## Getting started
 
@@ -232,7 +221,8 @@ make test        # unit tests, the drawn row, then signoff run on every configur
 ```
 
 `make sim BENCH=settling CORNER=ff_hot` runs one bench at one corner,
-`make layout` draws and extracts the row, `make plots` renders it to
+`make read-memory-corners` runs the read_memory bench at ff_hot and sf_cold,
+which CI leaves out, `make layout` draws and extracts the row, `make plots` renders it to
 `doc/cell_row.png`, `make flow` takes the sequencer through OpenROAD, `make
 logic` runs its bench, `make crossings` runs the corner crossings below, and
 `make sizing` regenerates the tables in `sizing/`. After `make test`, `make
@@ -298,7 +288,7 @@ shift to 0.3 mV, because three writes fall in one transfer.
 
 The figures before the fences come from `signoff sim` of the extended bench on
 the drawing of commit 610a973, and those with them from the clean-clone CI run
-of commit 9340674. With the shield left floating (the planted fault) the
+of commit 155118e. With the shield left floating (the planted fault) the
 coupling row read 21.9 to 22.8 mV in that run. We have not checked how much of each
 storage node's 16.8 fF to vss Magic takes from under the storage gate, where the
 gate's model already holds the capacitance. At most about 10 fF would be
@@ -351,8 +341,8 @@ commit a07eb00, and doc/sequencer.png is `make flow-plot` of that run. The
 block is 190.5 x 190.5 um with 95 flip-flops, 27 clock buffers and 97 repair
 buffers, and the core is 42% full. Under /usr/bin/time the bench took 3 min
 26 s of wall time and 4.6 CPU minutes. The flow bench in `make test` of commits
-07d5839 and 9340674 printed the same worst setup slack, hold slack and
-violation count.
+07d5839, 9340674 and 155118e printed the same worst setup slack, hold slack
+and violation count.
 Both corners see the same OpenRCX parasitics, since the platform has one set
 of extraction rules.
 
@@ -362,10 +352,9 @@ Each block's shortest bench runs at four crossings of the specification's
 ranges that the locked corners leave out, with `make crossings`.
 `crossings/weirpipe.toml` includes the sign-off configuration and adds the four
 corners, and it sits outside `signoff/`, so CI does not run it. The table comes
-from one `make -j3 crossings` on commit 2579ea5, on the extracted row with the
-full-latch shifters, the operating-point shunt described below and the read's
-1.7 pF load. The edges and write_loop figures are the same as those of commit
-5cdc68a, before the shunt and the load.
+from one `make -j3 crossings` on commit 155118e, on the extracted row with the
+full-latch shifters and their vddl sense, the switched read load and the
+follower's own bias line.
 
 | Crossing | Process | VDDA | VDDL | Temperature | Passives |
 |---|---|---|---|---|---|
@@ -376,17 +365,20 @@ full-latch shifters, the operating-point shunt described below and the read's
 
 | Bench (block) | Figure | ss_cold_high | ff_hot_low | ss_fast_passives | ff_slow_passives | Limit |
 |---|---|---|---|---|---|---|
-| edges (level shifter) | switch-edge gap | 1.154 ns | 1.222 ns | 1.027 ns | 1.396 ns | 1 ns or more |
-| edges, 8 samples | switch-edge gap | 1.152 to 1.168 ns | 1.220 to 1.236 ns | 1.025 to 1.039 ns | 1.393 to 1.412 ns | 1 ns or more |
-| edges | worst shifter delay | 1.877 ns | 1.787 ns | 1.790 ns | 1.761 ns | under 2 ns |
+| edges (level shifter) | switch-edge gap | 1.154 ns | 1.222 ns | 1.026 ns | 1.396 ns | 1 ns or more |
+| edges, 8 samples | switch-edge gap | 1.147 to 1.163 ns | 1.214 to 1.233 ns | 1.020 to 1.035 ns | 1.386 to 1.408 ns | 1 ns or more |
+| edges | worst shifter delay | 1.885 ns | 1.797 ns | 1.798 ns | 1.763 ns | under 2 ns |
 | write_loop (driver, mux, bias) | phase margin, with a cell / wbus alone | 87.6 / 93.9 deg | 80.9 / 83.7 deg | 82.2 / 83.8 deg | 86.7 / 93.5 deg | 55 deg or more |
 | write_loop | operating-point offset | 0.248 mV | 0.689 mV | 0.191 mV | 0.741 mV | 20 mV or less |
-| read_loop (amplifier, follower) | phase margin, reset / gap / transfer | 79.1 / 88.7 / 93.0 deg | 76.1 / 89.1 / 96.2 deg | 74.8 / 88.5 / 96.6 deg | 79.6 / 89.2 / 93.8 deg | 60 deg or more |
+| read_loop (amplifier, follower) | phase margin, reset / gap / transfer | 72.8 / 89.8 / 93.5 deg | 69.3 / 90.9 / 96.9 deg | 68.1 / 90.7 / 97.5 deg | 73.5 / 90.4 / 94.2 deg | 60 deg or more |
 | read_loop | worst operating-point offset | 1.246 mV | 0.312 mV | 1.170 mV | 0.859 mV | 20 mV or less |
-| settling (row, amplifier) | error at 80 ns | 0.0197 mV | 0.0520 mV | 0.0496 mV | 0.0275 mV | 1 mV or less |
-| pipeline (channel) | worst error / INL | 1.643 mV / 0.093% | 0.755 mV / 0.050% | not run | not run | 10 mV / 0.5% |
+| settling (row, amplifier) | error at 80 ns | 0.0111 mV | 0.0197 mV | 0.0141 mV | 0.0127 mV | 1 mV or less |
+| pipeline (channel) | worst error / INL | 1.827 mV / 0.095% | 0.770 mV / 0.052% | not run | not run | 10 mV / 0.5% |
 
-Every row was met. The first run found two failures, both of the operating
+Every row was met. With 1.0 pF in reset, the read amplifier's reset margin is
+lowest with fast passives at 68.1 degrees (it was 74.8 with the whole 1.7 pF
+load, commit 2579ea5). The first run of the crossings, on earlier commits,
+found two failures, both of the operating
 point at ss with 3.6 V and -40 C. In read_loop's gap and transfer phases, and
 in the pipeline deck, every storage node sat behind open switches with no DC
 path but junction leakage, so gmin stepping, source stepping and then the
@@ -398,7 +390,7 @@ In the pipeline at tt the shunt moved single reads by up to 0.13 mV both ways
 (`signoff sim` at tt: 1.53 mV and 0.092% on commit 5cdc68a, 1.43 mV and 0.088%
 on commit 7045810), which is the
 spread of the deck's time steps rather than a leak. The switch-edge gap still
-comes closest with fast passives, at 1.025 ns under mismatch, because the bcs
+comes closest with fast passives, at 1.020 ns under mismatch, because the bcs
 rppd shortens the RC that delays the pMOS gate.
 
 ## Sequencer and test mode
@@ -503,11 +495,13 @@ the buffer).
 
 **Read path.** The read bus is held at vref by a folded-cascode charge
 amplifier with a pMOS input pair, a gain-boosted output cascode and a 0.65 pF
-cap_cmim feedback capacitor, reset by a 10/0.6 um nMOS, and a 1.7 pF load at
-aout that sets the read's noise bandwidth. A read empties the cell onto the
-feedback capacitor, so aout falls from about 1.6 V by the written level times
-Cs/Cf (about 0.8). A pMOS follower in its own well, biased at 300 uA, drives
-`out`.
+cap_cmim feedback capacitor, reset by a 10/0.6 um nMOS. Its 1.73 pF load at
+aout sets the read's noise bandwidth, and only 1.0 pF of it is on aout in
+reset, so that the 15 ns reset clears a full-scale read at 3.0 V. The other
+0.73 pF is switched in as reset opens, with its plate held at vref in reset. A
+read empties the cell onto the feedback capacitor, so aout falls from about
+1.6 V by the written level times Cs/Cf (about 0.8). A pMOS follower in its own
+well, biased at 300 uA from a 40 uA bias line of its own, drives `out`.
 
 **Level shifters.** Each of the 35 pointer and control bits has its own
 shifter. When a switch opens, the nMOS gate line falls first and the pMOS gate
@@ -518,7 +512,9 @@ an sg13_hv cascode whose gate sits on vddl, hold nMOS keep the low node at vss,
 and each cross-coupled pull-up has its switched device on the node side. The
 first shifter let a released node float, and the opposite node's 3.6 V fall
 drove it to -0.6 V, where its n+ drain injected into the substrate and a keeper
-saw 4.2 V across its gate.
+saw 4.2 V across its gate. One vddl sense on vdda for the whole row drives
+logic_off, which holds every latch off while vddl is missing, so no switch
+closes when vdda comes up first.
 
 **Bias.** The 10 uA reference flows into a diode (`ibias` is the nMOS
 reference line), and the bias block derives the pMOS line and the wide-swing
@@ -571,20 +567,20 @@ into cells 0 and 1 and read at 10 MHz) and compares the two read gains.
 
 | Corner | Model read gain (V/V) | Transistors (V/V) | gain_error_pct | Cf (fF) | Seconds |
 |---|---|---|---|---|---|
-| tt | 0.83774 | 0.83781 | 0.0092 | 652.3 | 99 |
-| ss_cold | 0.74975 | 0.75090 | 0.1527 | 717.5 | 93 |
-| ff_hot | 0.94699 | 0.94678 | 0.0223 | 587.5 | 92 |
-| sf_cold | 0.83370 | 0.83364 | 0.0073 | 652.2 | 96 |
-| fs_hot | 0.84222 | 0.84414 | 0.2271 | 652.9 | 92 |
+| tt | 0.83799 | 0.83774 | 0.0302 | 652.3 | 96 |
+| ss_cold | 0.75036 | 0.75018 | 0.0244 | 717.1 | 105 |
+| ff_hot | 0.94721 | 0.94704 | 0.0184 | 587.6 | 98 |
+| sf_cold | 0.83386 | 0.83385 | 0.0013 | 652.2 | 110 |
+| fs_hot | 0.84310 | 0.84276 | 0.0402 | 652.5 | 93 |
 
-These come from the model bench in `make test` of commit 9340674 on a clean
+These come from the model bench in `make test` of commit 155118e on a clean
 clone, on the extracted row. The seconds are the wall time of each run, one
 thread each with seven other simulations beside it, and the whole-channel
-transient takes most of them. The transistors' read gain now lies above the
-model's by 0.15% at ss_cold and 0.23% at fs_hot, against 0.08% at most in the
-run of commit 07d5839. These are the two 3.0 V corners, where the heavier read
-load leaves a trace of each read in the next, which the model does not carry.
-The row read_memory, still pending, will measure that trace.
+transient takes most of them. In the run of commit 9340674 the transistors'
+read gain lay above the model's by 0.15% at ss_cold and 0.23% at fs_hot,
+because each read there kept a trace of the one before, which the model does
+not carry. With the read memory fixed the two agree within 0.04% at every
+corner.
 
 ### The read-gain window
 
@@ -616,10 +612,10 @@ parameters of one corner.
 
 The datasheet (Long records from the model) gives the INL of every corner and
 the pedestal and droop of every cell from these targets, run in the clean clone
-of commit 9340674 after its `make test`. The model's INL (0.011 to 0.044%) is
+of commit 155118e after its `make test`. The model's INL (0.015 to 0.040%) is
 lower than the pipeline bench's on transistors, because the model leaves out
-the write-bus coupling onto reads, the switch lines' kickback and the trace of
-the previous read. Its droop comes from a hold
+the write-bus coupling onto reads, the switch lines' kickback and what is left
+of the previous read. Its droop comes from a hold
 run with no switch line moving and is far below the droop bench's, so the
 droop row stays with the transistors.
 
