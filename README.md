@@ -171,7 +171,12 @@ minutes), the pipeline at five corners (32), the kickback bench at five corners
 oscillate while vddl comes up), the crossed-pointer fault on the power bench
 (5), settling (4), power (3), droop (3), and the noise and read_memory benches
 and the power_up row (under 2 each). The model bench and the flow are commands
-and not in that count. Earlier clean-clone runs took from 151.1 (commit
+and not in that count. The two decks added with this run, read_memory at tt,
+ss_cold and fs_hot and power_up at tt, ff_hot and sf_cold, took 2.5 minutes
+together by their run folders' times here, and 3.0 CPU minutes in separate
+`signoff sim` runs under `/usr/bin/time` (read_memory 35 to 40 s a corner on
+commit edc9928, power_up 22 to 25 s a corner on commit 01a0623), within the 4
+minutes set for them. Earlier clean-clone runs took from 151.1 (commit
 93e5f71) to 216.4 CPU minutes (commit 2579ea5) for the same work, so CPU time
 on this machine varies by about a quarter from run to run. No corner, sample
 or row was dropped to save time.
