@@ -464,9 +464,12 @@ gates of its 300 uA current source, and the shared 10 uA vbp line took about 60
 ns to recover, so out sat 0.1 mV low when the next read was taken although aout
 had settled.
 
-We tried these, at fs_hot unless the line says otherwise (hand-run copies of the
-read_memory run folders, and ``signoff sim`` of read_loop, settling, noise and
-power for the one kept).
+We tried these, at fs_hot unless the line says otherwise. Each is a hand-run
+copy of a read_memory run folder, of commit 76ab1a7 for the old circuit and of
+the working tree that became commit d1d78bc for the switched load, edited for
+the one change. For the one kept, ``signoff sim`` of read_loop, settling, noise
+and power ran on that working tree, and the clean-clone run of commit 155118e
+printed the same margins and settling.
 
 * Reset released at 17.5 ns instead of 15 ns, set in the deck's rst_release
   on the old circuit: 0.26 mV/V, 0.077 at tt, 0.017 at ss_cold. Noise, settling,
@@ -488,8 +491,9 @@ power for the one kept).
   and 0.018 at fs_hot. Settling at ss_cold 0.011 mV. Read phase margins 70.5 to
   71.5 degrees in reset, 89.6 to 91.1 in the gap and 93.5 to 97.3 in the
   transfer. Power at tt 5.175 mW against 5.04 before, the 40 uA line. Read noise
-  at tt 357.2 uV with the deck's transient weight, against 352.3 uV before,
-  because reset now sees 1.0 pF.
+  at tt 357.2 uV with the one-term transient weight of commit 47515ed, against
+  352.3 uV on the old circuit with the same weight, because reset now sees 1.0
+  pF. The two-term weight of the last entry brings it to 352.3 uV.
 
 An output-side reset (aout tied to vref in reset) would move the load's charge,
 up to 1.4 pC a read, into the reference that every channel shares, so it was not

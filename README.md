@@ -139,9 +139,11 @@ While vddl is missing, every shifter used to settle with its switch closed, so
 all 35 line pairs closed at once when vdda came up first. A vddl sense on vdda
 now drives one line, logic_off, that holds every shifter's latch off below a
 vddl of 0.54 to 0.73 V over the corners, and draws 1.5 to 3.5 uA from vdda
-with vddl up. The power_up bench runs both supply orders with 1 us ramps and
+with vddl up (DC sweeps of the sense alone at the five corners, run by hand on
+commit 01a0623). The power_up bench runs both supply orders with 1 us ramps and
 every pointer low. Before the sense it read 3.3 V at tt and 3.6 V at ff_hot and
-sf_cold, and the datasheet's supply-sequencing section gives the rest. The
+sf_cold (`signoff sim` on commit beae7d0), and the datasheet's
+supply-sequencing section gives the rest. The
 sense moved the shifter's edge gap by under 1 ps and its worst delay from
 1.906 to 1.917 ns (fs_hot, edges bench, `signoff sim` on commits 8748b33 and
 01a0623).
@@ -158,7 +160,8 @@ gave 0.370. With the reset seeing 1.0 pF, the estimate is 352.3 uV at tt (write
 234.4, reset 153.9, transfer 213.3 uV), so the goal is missed and stands in
 `signoff/pending`. Two other splits of the load brought the one-term estimate
 to 350.2 and 347.7 uV, and both reopened the memory (0.59 and 1.53 mV/V at
-fs_hot), so neither was kept.
+fs_hot), so neither was kept (`signoff sim` of the noise and read_memory
+benches on copies of commit 47515ed).
 
 ### CI time
 
