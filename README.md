@@ -179,9 +179,12 @@ ss_cold and fs_hot and power_up at tt, ff_hot and sf_cold, took 2.5 minutes
 together by their run folders' times here, and 3.0 CPU minutes in separate
 `signoff sim` runs under `/usr/bin/time` (read_memory 35 to 40 s a corner on
 commit edc9928, power_up 22 to 25 s a corner on commit 01a0623), within the 4
-minutes set for them. Earlier clean-clone runs took from 151.1 (commit
-93e5f71) to 216.4 CPU minutes (commit 2579ea5) for the same work, so CPU time
-on this machine varies by about a quarter from run to run. No corner, sample
+minutes set for them. A second clean-clone run on commit f0e9260, which
+changes only documents over 155118e, printed the same value for every figure
+and took 16 min 16 s and 98.9 CPU minutes (5901 s user, 35 s system). Earlier
+clean-clone runs took from 151.1 (commit 93e5f71) to 216.4 CPU minutes (commit
+2579ea5) for the same work as theirs, so CPU time on this machine varies by a
+third or more from run to run. No corner, sample
 or row was dropped to save time.
 
 The pipeline deck prints its own cost from ngspice's `rusage` after the
