@@ -538,7 +538,7 @@ ramp passed vdda = 1 V that node was still at 0.05 V. The latches closed at
 about 1.2 V of vdda, before logic_off followed vdda at about 1.37 V, and the
 deck read 1.40 V at tt (``signoff sim`` at tt of that first sense, which was
 not committed). About 100 fF of MIM capacitance from the detector node to vdda
-makes it follow a fast ramp, and a slow ramp leaves the load time to raise it.
+makes it follow a 1 us ramp, and a slow ramp leaves the load time to raise it.
 By-hand ngspice runs of the sense with one loaded shifter held both lines
 within 0.5 mV of open for ramps of 10 us, 100 us and 1 ms at tt, ff_hot and
 sf_cold (schematic). The deck now reads 0.39 mV at tt, 0.36 mV at ff_hot and

@@ -8,7 +8,7 @@ XMd x vddl vss vss sg13_hv_nmos w=10u l=1u
 * 0.5/20 um: always on, so x is defined with vddl at 0, and long so that it draws only 1.5 to
 * 3.5 uA once vddl is up
 XMl x vss vdda vdda sg13_hv_pmos w=0.5u l=20u
-* About 100 fF from x to vdda, so x follows a fast vdda ramp. The load alone left x at 0.05 V
+* About 100 fF from x to vdda, so x follows a 1 us vdda ramp. The load alone left x at 0.05 V
 * when a 1 us ramp passed 1 V, and the shifters latched closed before logic_off rose.
 XCx vdda x cap_cmim w=8u l=8u
 

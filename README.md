@@ -62,7 +62,7 @@ typical and greatest value of every row.
 | read_loop and write_loop operating points | 20 mV | 0.082 mV | 1.27 mV | sf_cold, read_loop | extracted |
 | switch_edge_gap: nMOS gate ahead of the pMOS gate | 1 ns or more | 1.328 ns | 1.108 ns | sf_cold | schematic |
 | switch_edge_gap_mismatch: 8 samples at tt and sf_cold | 1 ns or more | 1.214 ns | 1.100 ns | sf_cold, sample 2 | schematic |
-| power_up: worst drive of a cell switch line towards closed, either supply first | 0.3 V | 0.36 mV | 0.39 mV | tt | schematic |
+| power_up: worst drive of a cell switch line towards closed, either supply first, 1 us ramps | 0.3 V | 0.36 mV | 0.39 mV | tt | schematic |
 | write_driver_offset: 8 samples | 20 mV | 0.16 mV | 6.67 mV | tt, sample 4 | schematic |
 | read_amp_offset: 8 samples | 20 mV | 0.10 mV | 5.34 mV | tt, sample 4 | schematic |
 | stress: HV gate to source and gate to drain, both input edges | 3.7 V | 3.649 V | 3.685 V | ff_hot | schematic |
@@ -142,8 +142,10 @@ vddl of 0.54 to 0.73 V over the corners, and draws 1.5 to 3.5 uA from vdda
 with vddl up (DC sweeps of the sense alone at the five corners, run by hand on
 commit 01a0623). The power_up bench runs both supply orders with 1 us ramps and
 every pointer low. Before the sense it read 3.3 V at tt and 3.6 V at ff_hot and
-sf_cold (`signoff sim` on commit beae7d0), and the datasheet's
-supply-sequencing section gives the rest. The
+sf_cold (`signoff sim` on commit beae7d0). Every switch line pair stays open
+for supply ramps of 1 us or longer; with 0.1 us ramps the pMOS switch lines
+lag vdda for a few nanoseconds after it passes 1 V and the power_up row fails.
+The datasheet's supply-sequencing section gives the figures of both. The
 sense moved the shifter's edge gap by under 1 ps and its worst delay from
 1.906 to 1.917 ns (fs_hot, edges bench, `signoff sim` on commits 8748b33 and
 01a0623).

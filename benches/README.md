@@ -23,8 +23,8 @@ script forms the reset share, the resistors' share and the read noise.
 
 The power-up deck holds the shifter row, its wire capacitors and eight channels' cells on every
 pointer pair, with the sequencer's reset values on the inputs. It runs twice, once with vdda
-brought up before vddl and once the other way, and echoes each cell switch line's worst drive
-towards closed while vdda is above 1 V.
+brought up before vddl and once the other way, each supply ramped in 1 us, and echoes each cell
+switch line's worst drive towards closed while vdda is above 1 V.
 
 The Python files are the decks' post scripts: `post.py` (pipeline, pedestal, droop, kickback, noise,
 read_memory, power_up) and
