@@ -132,10 +132,6 @@ its input to set it, so the sequencer's reset values then close only the
 precharge and the reset. With vddl first, the inputs set the shifters as vdda
 comes up.
 
-Faster ramps fail. With 0.1 us ramps the pMOS switch lines lag vdda for a few
-nanoseconds after it passes 1 V, while the shifters' pMOS devices are barely
-on, and the power_up row fails. Ramps between 0.1 and 1 us were not run.
-
 The power-up bench runs both orders with 1 us ramps, every pointer low and
 eight channels' cells on every pointer pair. The worst drive of any cell switch
 line towards closed is 0.39 mV at tt, 0.36 mV at ff_hot and 0.37 mV at sf_cold
@@ -147,12 +143,14 @@ one loaded shifter within 0.5 mV of open at tt, ff_hot and sf_cold, in ngspice
 runs of the sense and that shifter by hand (schematic; Design failures, "Switch
 lines closed while the logic supply was off").
 
-A copy of the bench with both ramps at 0.1 us and its time step capped at 2 ns
-instead of 20 ns reads 0.871 V at tt and 0.895 V at ss_cold with vdda first,
-where swb stays more than 0.3 V below vdda for 2.9 ns at tt and 5.2 ns at
-ss_cold while vdda passes 1.02 to 1.20 V. With vddl first it reads 0.003 V at
-tt and 0.687 V at ss_cold. Every line is open at the end of both runs
-(``signoff sim`` at tt and ss_cold on commit 513b97c, schematic).
+Faster ramps fail. A copy of the bench with both ramps at 0.1 us, and its time
+step capped at 2 ns instead of 20 ns, reads 0.871 V at tt and 0.895 V at
+ss_cold with vdda first: the pMOS switch lines stay more than 0.3 V below vdda
+for 2.9 ns at tt and 5.2 ns at ss_cold while vdda passes 1.02 to 1.20 V. With
+vddl first it reads 0.003 V at tt and 0.687 V at ss_cold, so the power_up row
+fails in both orders at ss_cold.
+Every line is open at the end of both runs (``signoff sim`` at tt and ss_cold
+on commit 513b97c, schematic). Ramps between 0.1 and 1 us were not run.
 
 The sense trips at a vddl of 0.54 V (ff_hot, fs_hot) to 0.73 V (ss_cold,
 sf_cold), 0.64 V at tt, well below the 1.08 V minimum. It draws 2.3 uA from

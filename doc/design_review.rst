@@ -341,8 +341,8 @@ deconvolution readout, which signoff/pending lists as not built yet.
        rows and fault in it.
      - the timed clean-clone CI run in the README
    * - 38
-     - The supply-sequencing claim named no ramp; with 0.1 us ramps swb lags
-       vdda past the power_up limit for a few nanoseconds.
+     - The supply-sequencing claim named no ramp, and with 0.1 us ramps swb
+       lags vdda past the power_up limit.
      - voids the supply-sequencing claim
      - The datasheet limits it to ramps of 1 us or longer.
      - row ``power_up``

@@ -142,10 +142,10 @@ vddl of 0.54 to 0.73 V over the corners, and draws 1.5 to 3.5 uA from vdda
 with vddl up (DC sweeps of the sense alone at the five corners, run by hand on
 commit 01a0623). The power_up bench runs both supply orders with 1 us ramps and
 every pointer low. Before the sense it read 3.3 V at tt and 3.6 V at ff_hot and
-sf_cold (`signoff sim` on commit beae7d0). Every switch line pair stays open
-for supply ramps of 1 us or longer; with 0.1 us ramps the pMOS switch lines
-lag vdda for a few nanoseconds after it passes 1 V and the power_up row fails.
-The datasheet's supply-sequencing section gives the figures of both. The
+sf_cold (`signoff sim` on commit beae7d0). The lines stay open for ramps of
+1 us or longer; with 0.1 us ramps the pMOS switch lines lag vdda for a few
+nanoseconds after it passes 1 V and the row fails. The datasheet's
+supply-sequencing section gives the figures and their runs. The
 sense moved the shifter's edge gap by under 1 ps and its worst delay from
 1.906 to 1.917 ns (fs_hot, edges bench, `signoff sim` on commits 8748b33 and
 01a0623).
