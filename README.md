@@ -186,15 +186,15 @@ changes only documents over 155118e, printed the same value for every figure
 and took 16 min 16 s and 98.9 CPU minutes (5901 s user, 35 s system). Earlier
 clean-clone runs took from 151.1 (commit 93e5f71) to 216.4 CPU minutes (commit
 2579ea5) for the same work as theirs, so CPU time on this machine varies by a
-third or more from run to run. The clean-clone run of commit d0921ab, which
-changes only documents, comments and a row's description over 513b97c, ended
-SIGNOFF PASS for both configurations with every figure equal to the 155118e
-run's, and took 42 min 44 s and 247.9 CPU minutes (14806 s user, 68 s
-system), above the 170 allowed. Its pipeline deck at tt did the same 7,543
-timepoints and 28,448 Newton iterations in 738.9 CPU s, 444.1 CPU s a
-simulated microsecond against 225.4 in the 155118e run, so the machine ran
-about half as fast per iteration; no deck was changed for it. No corner, sample
-or row was dropped to save time.
+third or more from run to run. Two clean-clone runs of commits d0921ab and
+7388f7a, which change only documents, comments and a row's description over
+513b97c, ended SIGNOFF PASS for both configurations with every figure equal to
+the 155118e run's. They took 247.9 CPU minutes (14806 s user, 68 s system, 42
+min 44 s) and 224.7 CPU minutes (13416 s user, 66 s system, 38 min 25 s), above
+the 170 allowed. In them the pipeline deck at tt did the same 7,543 timepoints
+and 28,448 Newton iterations as in the 155118e run at 444.1 and 322.3 CPU s a
+simulated microsecond, against 225.4, so the machine ran slower per iteration;
+no deck was changed. No corner, sample or row was dropped to save time.
 
 The pipeline deck prints its own cost from ngspice's `rusage` after the
 transient. In this run it took 375.1 CPU s for 1.664 us at tt, 225.4 CPU s a
